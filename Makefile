@@ -1,0 +1,38 @@
+# Arbrix build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists cosim test func clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf and refuse a pin that missed its label, which xschem names netN
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) --netlist_filename $(@F) $<
+	@if grep -Eq '(^| )net[0-9]+( |$$)' $@; then \
+	  echo "error: $< has an unlabelled pin"; grep -En '(^| )net[0-9]+( |$$)' $@; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt' $@ || { echo "error: $@ has no .subckt"; rm -f $@; exit 1; }
+
+cosim: $(BUILD)/rtl/pa_ctrl.vvp
+
+$(BUILD)/rtl/pa_ctrl.vvp: rtl/pa_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+test: all
+	tclsh tests/all.tcl
+
+func: all
+	signoff sim signoff/arbrix.toml func --corner tt
+
+clean:
+	rm -rf $(BUILD)
