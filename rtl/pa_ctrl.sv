@@ -48,8 +48,8 @@ module pa_ctrl #(
     logic       dummy_next;
     logic       ready_next;
 
-    // Clear every flop while EN or RST_N is low. This is the only path by which
-    // the enables fall, so a stopped clock cannot leave the amplifier biased.
+    // Clear every flop while EN or RST_N is low, so a stopped clock cannot leave
+    // the amplifier biased. Only the rising edges pass the synchronisers.
     assign clear_n = en & rst_n;
 
     // Synchronise the pins
@@ -95,7 +95,7 @@ module pa_ctrl #(
             count <= '0;
         end else begin
             state <= next;
-            count <= (next == state) ? count + 1'b1 : '0;
+            count <= (next == state && (state == BIAS || state == SETTLE)) ? count + 1'b1 : '0;
         end
     end
 
