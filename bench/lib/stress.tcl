@@ -69,6 +69,7 @@ proc stress::read_lines {path {seen {}}} {
 
 # Split an instance line into nodes, the subcircuit name and parameters
 proc stress::instance_parts {line} {
+    regsub -all {'[^']*'|\{[^\}]*\}|"[^"]*"} $line {0} line
     regsub -all {\s*=\s*} $line {=} line
     set words {}
     foreach word [lrange [split [regsub -all {\s+} $line " "] " "] 1 end] {

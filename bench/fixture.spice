@@ -1,0 +1,34 @@
+* Arbrix testbench fixture
+
+* supplies at the pins
+vpa33 vpa33 0 {vdd33}
+vdd33 vdd33 0 {vdd33}
+vdrv vdrv 0 {vdd}
+vdd18 vdd18 0 {vdd}
+
+* reference current from the chip's bias generator
+ibias 0 ibias 10u
+rbias ibias 0 10meg
+
+* tester on the test bus, 50 ohm load on the output
+ratb atb 0 10meg
+catb atb 0 10p
+rload rfout 0 50
+
+* logic pins through 100 ohm with 200 ps edges
+ren en_s en 100
+rtest test_s test 100
+rsel sel_s sel 100
+vrst rst_s 0 pwl(0 0 5n 0 5.2n {vdd})
+rrst rst_s rst_n 100
+vclk clk_s 0 pulse(0 {vdd} 2n 0.2n 0.2n 15.425n 31.25n)
+rclk clk_s clk 100
+
+* carrier, 0 dBm available from 50 ohm, from t_rf on
+vrf rf_s 0 sin(0 {rf_amp} 2.44e9 {t_rf})
+rrf rf_s rfin 50
+
+* envelope through the radio's 1 kohm source
+renv env_s env 1k
+
+xpa rfin rfout env ibias en test sel clk rst_n atb vpa33 vdd33 vdrv vdd18 0 arbrix_pa

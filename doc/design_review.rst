@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete
+cases through it by hand. Every finding below names the case that fails, how serious it is, the fix
+that Arbrix carries, and the testbench, row or run that exercises it. Rows are those of
+``signoff/arbrix.limits.toml`` and ``signoff/arbrix.toml``. A row that is still missed stands in
+``signoff/pending`` with its best figure.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A cascode on the substrate gets about 0.5 V of body effect at VDDE = 1.6 V, so its gate would
+       need 2.93 V at tt and 3.05 V at ss_cold, above the lowest VDD33.
+     - serious
+     - M2 and both replicas sit in an isolated p-well over deep n-well with the body tied to source.
+     - am_pm, am_am and stress_operation at ss_cold (linearity)
+   * - R2
+     - In test mode the gated stage draws nothing, so the replica current lifts VDDE and the light load
+       moves the VDDE pole down to about 2 MHz.
+     - serious
+     - A dummy load near the class-E DC resistance is switched onto VDDE whenever the drive is gated,
+       and the replica current is returned to VSS by a matched sink.
+     - test_mode_phase_margin (envloop, test = 1), test_bus and test_bus_mismatch (testbus)
+   * - R3
+     - TEST rising at full envelope removes about 37 mA within a few cycles, VDDE rises toward VPA33
+       and M1 is overstressed. A full-scale envelope step overshoots, and ENV above full scale
+       overstresses M2.
+     - serious
+     - The dummy load connects one clock before the drive is gated, the cascode gate is capped at the
+       lower of VDDE and 1.7 V plus one threshold, the modulator reference is clamped at 0.82 V and
+       VDDE has an active sink.
+     - stress_modes (modes: steps 10% to 100% and back, ENV at 1.0 V and 1.8 V, TEST and EN toggled
+       with the carrier on)
+   * - R4
+     - VDD33 up with VDD18 absent leaves the shifters and the error amplifier undefined, the pass device
+       turns on and M1 is overstressed. With VPA33 before VDD33 a well diode clamps the pass gate low.
+     - serious
+     - A VDD18 detector in the 3.3 V domain forces the safe state, and the error amplifier's output
+       stage and the pass-gate pull-up run from VPA33.
+     - startup and stress_startup in supply orders 0, 1 and 2
+   * - R5
+     - A 3 mm cascode puts three times the class-E shunt capacitance on the drain, and at a 30 ohm load
+       the pass device stalls VDDE at 1.23 V at ss_hot.
+     - serious
+     - The drain load (about 45 to 55 ohm) and a 2 mm cascode follow from the drain capacitance, and
+       the pass device is sized for 1.3 times the ss_hot current.
+     - output_power, pae and am_am at ss_hot (linearity)
+   * - R6
+     - Feedthrough 45 dB under full output is 25 dB under the carrier at 10% envelope, worth 3.2 degrees
+       of AM-PM alone.
+     - serious
+     - Feedthrough at least 60 dB under full output, within a split of the 5 degree budget.
+     - am_pm at every corner, feedthrough_db printed by func at ENV = 0
+   * - R7
+     - The switch-gate swing scales with VDRV and reaches 103% of the thin-oxide rating at ff_cold.
+     - serious
+     - The switch gate stays between 0 V and 1.85 V at ff_cold.
+     - stress_operation at ff_cold (linearity)
+   * - R8
+     - The carrier through the sequencer start, carrier-on test-bus samples and a six-level model
+       check take CI to 51 to 56 minutes on 8 cores.
+     - serious
+     - The carrier starts after the sequencer is ready and stays off in the test-bus testbench, and
+       circuit faults aim at func.
+     - CI time printed at the end of ``.ci/run``
+   * - R9
+     - EN low reaches the enables only through the synchroniser, so a stopped clock leaves the
+       amplifier biased.
+     - minor
+     - EN low and RST_N low clear every enable asynchronously, and only rising edges are synchronised.
+     - logic_bench case with the clock stopped (pending, the logic bench is not built)
+   * - R10
+     - The auxiliary budget left out a fast divider and the power to track 60 MHz on a 30 pF gate
+       bypass.
+     - minor
+     - A compensated divider that draws microamps, and the gate bypass returned to VDDE.
+     - aux_power (linearity, tt)
+   * - R11
+     - A 0.8 mV offset and a 0.5% divider ratio error fail the test bus at 10% about one seed in seven.
+     - minor
+     - Offset sigma at most 0.6 mV and divider ratio sigma at most 0.3%.
+     - test_bus_mismatch (testbus, 20 samples)
