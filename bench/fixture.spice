@@ -28,6 +28,10 @@ rclk clk_s clk 100
 vrf rf_s 0 sin(0 {rf_amp} 2.44e9 {t_rf})
 rrf rf_s rfin 50
 
+* time grid for the DFT windows, set by each testbench's control lines
+vgrid grid 0 pwl(0 0 1 0)
+rgrid grid 0 1k
+
 * envelope through the radio's 1 kohm source
 renv env_s env 1k
 

@@ -2,8 +2,8 @@
 .include ../spice/arbrix_pa.spice
 .include fixture.spice
 
-.param rf_amp=0.6325 t_en=20n t_rf=700n
-.param t_full={t_rf+140n} t_tenth={t_rf+290n} t_zero={t_rf+440n} t_stop={t_rf+450n}
+.param rf_amp=0.6325 t_en=20n t_rf=600n
+.param t_full={t_rf+90n} t_tenth={t_rf+190n} t_zero={t_rf+290n} t_stop={t_rf+300n}
 .csparam t_full={t_full}
 .csparam t_rf={t_rf}
 .csparam t_stop={t_stop}
@@ -11,14 +11,18 @@
 .csparam t_zero={t_zero}
 
 * full envelope, then 10%, then none
-venv env_s 0 pwl(0 0.8 {t_rf+150n} 0.8 {t_rf+152n} 0.08 {t_rf+300n} 0.08 {t_rf+302n} 0)
+venv env_s 0 pwl(0 0.8 {t_rf+100n} 0.8 {t_rf+102n} 0.08 {t_rf+200n} 0.08 {t_rf+202n} 0)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 0
 vsel sel_s 0 0
 
 .control
+* even grid in the three carrier windows
+compose starts values $&t_full $&t_tenth $&t_zero
+.include lib/grid.inc
+
 save v(rfout) v(rfin) i(vrf)
-tran 0.1n $&t_stop $&t_rf 2.049p
+tran 1n $&t_stop $&t_rf
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

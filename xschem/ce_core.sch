@@ -1,0 +1,164 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Cascode class-E core} 40 -80 0 0 0.4 0.4 {}
+C {iopin.sym} 40 0 0 0 {name=p1 lab=DRAIN}
+C {ipin.sym} 40 30 0 0 {name=p2 lab=GSW}
+C {iopin.sym} 40 60 0 0 {name=p3 lab=VDDE}
+C {opin.sym} 40 90 0 0 {name=p4 lab=VG}
+C {ipin.sym} 40 120 0 0 {name=p5 lab=EN_CTRL}
+C {iopin.sym} 40 150 0 0 {name=p6 lab=IB_CTRL}
+C {iopin.sym} 40 180 0 0 {name=p7 lab=VDD33}
+C {iopin.sym} 40 210 0 0 {name=p8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1 L=0.15 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l1 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=GSW}
+C {lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {switch, about 1 ohm at full gate drive} 240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 100 0 0 {name=M2A L=0.5 W=1000 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 70 0 1 {name=l5 sig_type=std_logic lab=DRAIN}
+C {lab_pin.sym} 640 100 0 0 {name=l6 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 680 130 0 1 {name=l7 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 680 100 0 1 {name=l8 sig_type=std_logic lab=SW}
+T {cascode half, the model bins stop at 1 mm} 600 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 100 0 0 {name=M2B L=0.5 W=1000 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1040 70 0 1 {name=l9 sig_type=std_logic lab=DRAIN}
+C {lab_pin.sym} 1000 100 0 0 {name=l10 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1040 130 0 1 {name=l11 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1040 100 0 1 {name=l12 sig_type=std_logic lab=SW}
+T {cascode half, 2 mm in all} 960 150 0 0 0.2 0.2 {}
+C {capa.sym} 1380 100 0 0 {name=C20 m=1 value=0.72p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1380 70 0 1 {name=l13 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1380 130 0 1 {name=l14 sig_type=std_logic lab=VDD33}
+T {M2 p-well to DNW, 3200 um2 at 1.6 to 3.3 V reverse} 1320 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=MR1 L=0.5 W=200 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 70 0 1 {name=l15 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1720 100 0 0 {name=l16 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1760 130 0 1 {name=l17 sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1760 100 0 1 {name=l18 sig_type=std_logic lab=VDDE}
+T {replica on VDDE, 1/10 of M2} 1680 150 0 0 0.2 0.2 {}
+C {capa.sym} 2100 100 0 0 {name=C21 m=1 value=0.09p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2100 70 0 1 {name=l19 sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2100 130 0 1 {name=l20 sig_type=std_logic lab=VDD33}
+T {replica p-well, 420 um2} 2040 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 320 0 0 {name=MR2 L=0.5 W=200 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 290 0 1 {name=l21 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 280 320 0 0 {name=l22 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 320 350 0 1 {name=l23 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 320 320 0 1 {name=l24 sig_type=std_logic lab=VLIM}
+T {replica on the 1.7 V limit} 240 370 0 0 0.2 0.2 {}
+C {capa.sym} 660 320 0 0 {name=C22 m=1 value=0.09p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 660 290 0 1 {name=l25 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 660 350 0 1 {name=l26 sig_type=std_logic lab=VDD33}
+T {replica p-well, 420 um2} 600 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 320 0 0 {name=MD1 L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1040 290 0 1 {name=l27 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 1000 320 0 0 {name=l28 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 1040 350 0 1 {name=l29 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 1040 320 0 1 {name=l30 sig_type=std_logic lab=VMID}
+T {two threshold drops give the 1.7 V limit} 960 370 0 0 0.2 0.2 {}
+C {capa.sym} 1380 320 0 0 {name=C23 m=1 value=0.03p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1380 290 0 1 {name=l31 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 1380 350 0 1 {name=l32 sig_type=std_logic lab=VDD33}
+T {stack p-well, 150 um2} 1320 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 320 0 0 {name=MD2 L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 290 0 1 {name=l33 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 1720 320 0 0 {name=l34 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 1760 350 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 320 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {capa.sym} 2100 320 0 0 {name=C24 m=1 value=0.13p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2100 290 0 1 {name=l37 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 2100 350 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {DNW tub to substrate, 4600 um2} 2040 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 540 0 0 {name=MP0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 510 0 1 {name=l39 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 280 540 0 0 {name=l40 sig_type=std_logic lab=IB_CTRL}
+C {lab_pin.sym} 320 570 0 1 {name=l41 sig_type=std_logic lab=IB_CTRL}
+C {lab_pin.sym} 320 540 0 1 {name=l42 sig_type=std_logic lab=VDD33}
+T {unit 10 uA} 240 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 540 0 0 {name=MP1 L=1 W=80 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 510 0 1 {name=l43 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 640 540 0 0 {name=l44 sig_type=std_logic lab=IB_CTRL}
+C {lab_pin.sym} 680 570 0 1 {name=l45 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 680 540 0 1 {name=l46 sig_type=std_logic lab=VDD33}
+T {replica current, charges the gate bypass fast} 600 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 540 0 0 {name=MP2 L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1040 510 0 1 {name=l47 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 1000 540 0 0 {name=l48 sig_type=std_logic lab=IB_CTRL}
+C {lab_pin.sym} 1040 570 0 1 {name=l49 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 1040 540 0 1 {name=l50 sig_type=std_logic lab=VDD33}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1380 540 0 0 {name=MP3 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1400 510 0 1 {name=l51 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 1360 540 0 0 {name=l52 sig_type=std_logic lab=IB_CTRL}
+C {lab_pin.sym} 1400 570 0 1 {name=l53 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 1400 540 0 1 {name=l54 sig_type=std_logic lab=VDD33}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 540 0 0 {name=MN0 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 510 0 1 {name=l55 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 1720 540 0 0 {name=l56 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 1760 570 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 540 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 540 0 0 {name=MN1 L=1 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 510 0 1 {name=l59 sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2080 540 0 0 {name=l60 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 2120 570 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 540 0 1 {name=l62 sig_type=std_logic lab=VSS}
+T {weak inversion, so it still sinks at VDDE 0.16 V} 2040 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 760 0 0 {name=C1 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 730 0 1 {name=l63 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 300 790 0 1 {name=l64 sig_type=std_logic lab=VDDE}
+T {gate bypass, 25 pF in all} 240 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 760 0 0 {name=C2 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 660 730 0 1 {name=l65 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 660 790 0 1 {name=l66 sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 760 0 0 {name=C3 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1020 730 0 1 {name=l67 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1020 790 0 1 {name=l68 sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 760 0 0 {name=C4 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 730 0 1 {name=l69 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1380 790 0 1 {name=l70 sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 760 0 0 {name=MP4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 730 0 1 {name=l71 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 1720 760 0 0 {name=l72 sig_type=std_logic lab=EN_CTRL}
+C {lab_pin.sym} 1760 790 0 1 {name=l73 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1760 760 0 1 {name=l74 sig_type=std_logic lab=VDD33}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 760 0 0 {name=MN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 730 0 1 {name=l75 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2080 760 0 0 {name=l76 sig_type=std_logic lab=EN_CTRL}
+C {lab_pin.sym} 2120 790 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 760 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 980 0 0 {name=MP5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 950 0 1 {name=l79 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 280 980 0 0 {name=l80 sig_type=std_logic lab=EN_CTRL}
+C {lab_pin.sym} 320 1010 0 1 {name=l81 sig_type=std_logic lab=IB_CTRL}
+C {lab_pin.sym} 320 980 0 1 {name=l82 sig_type=std_logic lab=VDD33}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 980 0 0 {name=MN3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 950 0 1 {name=l83 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 640 980 0 0 {name=l84 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 680 1010 0 1 {name=l85 sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 680 980 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {parks the gate on VDDE, so no replica well diode conducts} 600 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 980 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1040 950 0 1 {name=l87 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 1000 980 0 0 {name=l88 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1040 1010 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 980 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {capa.sym} 1380 980 0 0 {name=C10 m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1380 950 0 1 {name=l91 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1380 1010 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1320 1030 0 0 0.2 0.2 {}
+C {capa.sym} 1740 980 0 0 {name=C11 m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1740 950 0 1 {name=l93 sig_type=std_logic lab=DRAIN}
+C {lab_pin.sym} 1740 1010 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1680 1030 0 0 0.2 0.2 {}
+C {capa.sym} 2100 980 0 0 {name=C12 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2100 950 0 1 {name=l95 sig_type=std_logic lab=GSW}
+C {lab_pin.sym} 2100 1010 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {estimated wire load} 2040 1030 0 0 0.2 0.2 {}
+C {capa.sym} 300 1200 0 0 {name=C13 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 1170 0 1 {name=l97 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 300 1230 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {estimated wire load} 240 1250 0 0 0.2 0.2 {}

@@ -1,0 +1,120 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Class-F driver} 40 -80 0 0 0.4 0.4 {}
+C {ipin.sym} 40 0 0 0 {name=p1 lab=RFIN}
+C {opin.sym} 40 30 0 0 {name=p2 lab=GSW}
+C {ipin.sym} 40 60 0 0 {name=p3 lab=EN_DRV}
+C {iopin.sym} 40 90 0 0 {name=p4 lab=IB_DRV}
+C {iopin.sym} 40 120 0 0 {name=p5 lab=VDRV}
+C {iopin.sym} 40 150 0 0 {name=p6 lab=VSS}
+C {iopin.sym} 40 180 0 0 {name=p7 lab=GIN}
+C {iopin.sym} 40 210 0 0 {name=p8 lab=VBG}
+C {iopin.sym} 40 240 0 0 {name=p9 lab=TMID}
+C {iopin.sym} 40 270 0 0 {name=p10 lab=DDRV}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 70 0 1 {name=l1 sig_type=std_logic lab=RFIN}
+C {lab_pin.sym} 300 130 0 1 {name=l2 sig_type=std_logic lab=GIN}
+T {series arm of the 50 ohm match} 240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 100 0 0 {name=C2 W=13.99 L=13.99 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 660 70 0 1 {name=l3 sig_type=std_logic lab=GIN}
+C {lab_pin.sym} 660 130 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {tunes the gate coil with the gate C} 600 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 100 0 0 {name=C3 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l5 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 1020 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
+T {cold end of the gate coil, small enough for the bias to charge in 40 ns} 960 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 70 0 1 {name=l9 sig_type=std_logic lab=DDRV}
+C {lab_pin.sym} 1720 100 0 0 {name=l10 sig_type=std_logic lab=GIN}
+C {lab_pin.sym} 1760 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {driver, thick oxide for the 2 x VDRV drain swing} 1680 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 100 0 0 {name=M2 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 1 {name=l13 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 2080 100 0 0 {name=l14 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 2120 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {replica, the driver idles at 10 x IB_DRV} 2040 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 320 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 290 0 1 {name=l17 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 280 320 0 0 {name=l18 sig_type=std_logic lab=IB_DRV}
+C {lab_pin.sym} 320 350 0 1 {name=l19 sig_type=std_logic lab=IB_DRV}
+C {lab_pin.sym} 320 320 0 1 {name=l20 sig_type=std_logic lab=VDRV}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 320 0 0 {name=M4 L=1 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 290 0 1 {name=l21 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 640 320 0 0 {name=l22 sig_type=std_logic lab=IB_DRV}
+C {lab_pin.sym} 680 350 0 1 {name=l23 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 680 320 0 1 {name=l24 sig_type=std_logic lab=VDRV}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 320 0 0 {name=C4 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1020 290 0 1 {name=l25 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 1020 350 0 1 {name=l26 sig_type=std_logic lab=TMID}
+T {with its coil and the gate load, open at f0} 960 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 320 0 0 {name=C5 W=11.68 L=11.68 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 290 0 1 {name=l27 sig_type=std_logic lab=TMID}
+C {lab_pin.sym} 1380 350 0 1 {name=l28 sig_type=std_logic lab=DDRV}
+T {with its coil, open at 3 f0} 1320 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 320 0 0 {name=C6 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1740 290 0 1 {name=l29 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 1740 350 0 1 {name=l30 sig_type=std_logic lab=VSS}
+T {supply decoupling} 1680 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 320 0 0 {name=C7 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 290 0 1 {name=l31 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 2100 350 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 540 0 0 {name=C8 W=21.64 L=21.64 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 510 0 1 {name=l33 sig_type=std_logic lab=DDRV}
+C {lab_pin.sym} 300 570 0 1 {name=l34 sig_type=std_logic lab=GSW}
+T {halves the drain swing against the switch gate C} 240 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 660 540 0 0 {name=R1 W=1 L=27 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 660 510 0 1 {name=l35 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 660 570 0 1 {name=l36 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 640 540 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1020 540 0 0 {name=R2 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 510 0 1 {name=l38 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1020 570 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 540 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {switch gate mid level, 0.53 x VDRV, settles in 20 ns} 960 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 540 0 0 {name=C9 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 510 0 1 {name=l41 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1380 570 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1740 540 0 0 {name=R3 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1740 510 0 1 {name=l43 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1740 570 0 1 {name=l44 sig_type=std_logic lab=GSW}
+C {lab_pin.sym} 1720 540 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 540 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 510 0 1 {name=l46 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 2080 540 0 0 {name=l47 sig_type=std_logic lab=EN_DRV}
+C {lab_pin.sym} 2120 570 0 1 {name=l48 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2120 540 0 1 {name=l49 sig_type=std_logic lab=VDRV}
+C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 730 0 1 {name=l50 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 280 760 0 0 {name=l51 sig_type=std_logic lab=EN_DRV}
+C {lab_pin.sym} 320 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 760 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 660 760 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 730 0 1 {name=l54 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 640 760 0 0 {name=l55 sig_type=std_logic lab=EN_DRV}
+C {lab_pin.sym} 680 790 0 1 {name=l56 sig_type=std_logic lab=IB_DRV}
+C {lab_pin.sym} 680 760 0 1 {name=l57 sig_type=std_logic lab=VDRV}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 760 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 730 0 1 {name=l58 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 1000 760 0 0 {name=l59 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1040 790 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 760 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=M9 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 730 0 1 {name=l62 sig_type=std_logic lab=GSW}
+C {lab_pin.sym} 1360 760 0 0 {name=l63 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1400 790 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 760 0 1 {name=l65 sig_type=std_logic lab=VSS}
+T {holds the switch gate low with the carrier still on} 1320 810 0 0 0.2 0.2 {}
+C {capa.sym} 1740 760 0 0 {name=C10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1740 730 0 1 {name=l66 sig_type=std_logic lab=DDRV}
+C {lab_pin.sym} 1740 790 0 1 {name=l67 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1680 810 0 0 0.2 0.2 {}
+C {capa.sym} 2100 760 0 0 {name=C11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2100 730 0 1 {name=l68 sig_type=std_logic lab=GIN}
+C {lab_pin.sym} 2100 790 0 1 {name=l69 sig_type=std_logic lab=VSS}
+T {estimated wire load} 2040 810 0 0 0.2 0.2 {}

@@ -1,0 +1,76 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -570 0 0 {name=p1 lab=GATE}
+C {iopin.sym} -400 -540 0 0 {name=p2 lab=VDDE}
+C {opin.sym} -400 -510 0 0 {name=p3 lab=FB}
+C {ipin.sym} -400 -480 0 0 {name=p4 lab=EN}
+C {ipin.sym} -400 -450 0 0 {name=p5 lab=DUMMY}
+C {iopin.sym} -400 -420 0 0 {name=p6 lab=VPA33}
+C {iopin.sym} -400 -390 0 0 {name=p7 lab=VSS}
+T {Pass device and divider} -400 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP L=0.5 W=1000 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=VDDE}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VPA33}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VPA33}
+T {Carries 55 mA at ss 85 C with VDDE 1.6 V and VPA33 2.97 V, 0.45 V above its saturation voltage} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MPU L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l5 lab=GATE}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=EN}
+C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=VPA33}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VPA33}
+T {Holds the pass gate at VPA33 while EN is low or VDD33 is absent} 360 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MIP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 30 0 1 {name=l9 lab=ENB}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=VPA33}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VPA33}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 150 0 0 {name=MIN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 120 0 1 {name=l13 lab=ENB}
+C {lab_pin.sym} 580 150 0 0 {name=l14 lab=EN}
+C {lab_pin.sym} 620 180 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 620 150 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=MSK L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l17 lab=VDDE}
+C {lab_pin.sym} 880 0 0 0 {name=l18 lab=ENB}
+C {lab_pin.sym} 920 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l20 lab=VSS}
+T {Discharges VDDE while EN is low} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RT W=2 L=49 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 270 0 1 {name=l21 lab=VDDE}
+C {lab_pin.sym} 0 330 0 1 {name=l22 lab=FB}
+C {lab_pin.sym} -20 300 0 0 {name=l23 lab=VSS}
+T {Divider draws 100 uA at 1.6 V, W=2 L=49 for about 0.15% ratio sigma} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=RB W=2 L=49 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 420 0 1 {name=l24 lab=FB}
+C {lab_pin.sym} 0 480 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} -20 450 0 0 {name=l26 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 270 0 1 {name=l27 lab=VDDE}
+C {lab_pin.sym} 300 330 0 1 {name=l28 lab=FB}
+T {CT and CB keep the ratio flat with the amplifier input on FB} 360 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 450 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 420 0 1 {name=l29 lab=FB}
+C {lab_pin.sym} 300 480 0 1 {name=l30 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RD W=50 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 270 0 1 {name=l31 lab=VDDE}
+C {lab_pin.sym} 600 330 0 1 {name=l32 lab=DL}
+C {lab_pin.sym} 580 300 0 0 {name=l33 lab=VSS}
+T {Dummy load, about 45 ohm with the switch} 660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 450 0 0 {name=MDS L=0.5 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 420 0 1 {name=l34 lab=DL}
+C {lab_pin.sym} 580 450 0 0 {name=l35 lab=DUMMY}
+C {lab_pin.sym} 620 480 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 620 450 0 1 {name=l37 lab=VSS}
+C {capa.sym} 0 650 0 0 {name=CW1 m=1 value=100f}
+C {lab_pin.sym} 0 620 0 1 {name=l38 lab=GATE}
+C {lab_pin.sym} 0 680 0 1 {name=l39 lab=VSS}
+T {estimated wire load} 60 630 0 0 0.2 0.2 {}
+C {capa.sym} 300 650 0 0 {name=CW2 m=1 value=200f}
+C {lab_pin.sym} 300 620 0 1 {name=l40 lab=VDDE}
+C {lab_pin.sym} 300 680 0 1 {name=l41 lab=VSS}
+T {estimated wire load} 360 630 0 0 0.2 0.2 {}
