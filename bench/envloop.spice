@@ -3,11 +3,10 @@
 .include fixture.spice
 
 .param level=1.0 test=0
-.param rf_amp={test > 0.5 ? 0 : 0.6325} t_en=20n t_rf=700n
-.param t_meas={t_rf+200n} t_stop={t_rf+400n} t_max={test > 0.5 ? 0.1n : 8.2p}
+.param rf_amp={test > 0.5 ? 0 : 0.6325} t_en=20n t_rf=580n
+.param t_meas={t_rf+50n} t_stop={t_meas+200n}
 .csparam t_meas={t_meas}
 .csparam t_stop={t_stop}
-.csparam t_max={t_max}
 
 * envelope at its level with 2 mV tones for the closed-loop response
 venv env_s env_1 dc {0.8*level}
@@ -44,7 +43,7 @@ end
 alter @v.xpa.xenv.vprobe[pwl] = wave
 
 save v(xpa.xenv.fb) v(xpa.xenv.fbdiv) v(env) v(xpa.vdde)
-tran 0.1n $&t_stop $&t_meas $&t_max
+tran 0.1n $&t_stop $&t_meas
 set wr_singlescale
 set wr_vecnames
 wrdata envloop.txt v(xpa.xenv.fb) v(xpa.xenv.fbdiv) v(env) v(xpa.vdde)

@@ -25,8 +25,13 @@ vclk clk_s 0 pulse(0 {vdd} 2n 0.2n 0.2n 15.425n 31.25n)
 rclk clk_s clk 100
 
 * carrier, 0 dBm available from 50 ohm, from t_rf on
-vrf rf_s 0 sin(0 {rf_amp} 2.44e9 {t_rf})
-rrf rf_s rfin 50
+* A testbench that stops the carrier alters the gate source vgap. The ammeter vrf keeps
+* the generator's sign, so i(vrf) is negative while it delivers power.
+vcarrier rf_raw 0 sin(0 {rf_amp} 2.44e9 {t_rf})
+vgap rf_gate 0 pwl(0 1 1 1)
+brf rf_s 0 v=v(rf_raw)*v(rf_gate)
+rrf rf_s rf_x 50
+vrf rfin rf_x 0
 
 * time grid for the DFT windows, set by each testbench's control lines
 vgrid grid 0 pwl(0 0 1 0)

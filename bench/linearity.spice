@@ -2,22 +2,34 @@
 .include ../spice/arbrix_pa.spice
 .include fixture.spice
 
-.param rf_amp=0.6325 t_en=20n t_rf=700n hold=150n
-.param t_stop={t_rf+6*hold}
+.param rf_amp=0.6325 t_en=20n t_rf=600n first=60n hold=50n
+.param t_stop={t_rf+first+5*hold}
 .csparam t_rf={t_rf}
 .csparam t_stop={t_stop}
+.csparam first={first}
 .csparam hold={hold}
 
-* envelope steps 10, 16, 25, 40, 63 and 100% of 0.8 V, each held for hold
-venv env_s 0 pwl(0 0.08 {t_rf+hold} 0.08 {t_rf+hold+2n} 0.128 {t_rf+2*hold} 0.128 {t_rf+2*hold+2n} 0.2
-+ {t_rf+3*hold} 0.2 {t_rf+3*hold+2n} 0.32 {t_rf+4*hold} 0.32 {t_rf+4*hold+2n} 0.504
-+ {t_rf+5*hold} 0.504 {t_rf+5*hold+2n} 0.8)
+* envelope steps 10, 16, 25, 40, 63 and 100% of 0.8 V, rising, so each level settles from below
+venv env_s 0 pwl(0 0.08 {t_rf+first} 0.08 {t_rf+first+2n} 0.128 {t_rf+first+hold} 0.128
++ {t_rf+first+hold+2n} 0.2 {t_rf+first+2*hold} 0.2 {t_rf+first+2*hold+2n} 0.32
++ {t_rf+first+3*hold} 0.32 {t_rf+first+3*hold+2n} 0.504 {t_rf+first+4*hold} 0.504
++ {t_rf+first+4*hold+2n} 0.8)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 0
 vsel sel_s 0 0
 
 .control
-tran 0.1n $&t_stop $&t_rf 2.049p
+* window of 20 cycles that ends 1.8 ns before each step
+let step = 0
+let starts = vector(6)
+while step < 6
+  let starts[step] = t_rf + first + step*hold - 10n
+  let step = step + 1
+end
+.include lib/grid.inc
+
+save all
+tran 1n $&t_stop $&t_rf
 
 * supply powers and the modulator's own draw, which leaves out the feed current
 let i_in = -i(vrf)
@@ -30,18 +42,18 @@ let p_mod_aux = v(vpa33)*(-i(vpa33) - i(l.xpa.xout.xfeed.l1))
 let p_mod_loss = -(v(vpa33) - v(xpa.vdde))*i(vpa33)
 set wr_singlescale
 set wr_vecnames
+option numdgt=12
 wrdata linearity.txt v(rfout) v(rfin) i_in p_vdde p_vpa33 p_vdd33 p_vdrv p_vdd18 p_mod_aux p_mod_loss
 
-* window at the end of each level
-let step = 0
 shell rm -f windows.txt
+let step = 0
 while step < 6
-  let start = t_rf + (step + 1)*hold - 10n
+  let start = starts[step]
   echo "$&step $&start" >> windows.txt
   let step = step + 1
 end
 
-* worst device voltage with RF on
+* worst device voltage with the carrier on
 shell tclsh $ROOT/bench/lib/stress.tcl run.sp stress.ctl stress.map
 source stress.ctl
 print stress_pct

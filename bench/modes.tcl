@@ -7,7 +7,7 @@ set table [measure::read_table [file join $folder modes.txt]]
 set start [run::window [run::windows [file join $folder windows.txt]] test]
 
 # Output carrier while the drive is gated off
-lassign [run::carrier $table v_rfout [expr {$start + 20e-9}]] amplitude phase
+lassign [run::carrier $table v_rfout $start] amplitude phase
 run::figure test_rfout_dbm [measure::dbm [expr {max($amplitude, 1e-9)}] 50.0]
 
 run::stress_note $folder

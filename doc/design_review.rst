@@ -91,3 +91,57 @@ First review
      - minor
      - Offset sigma at most 0.6 mV and divider ratio sigma at most 0.3%.
      - test_bus_mismatch (testbus, 20 samples)
+
+Second review
+-------------
+
+A second reading of the plan raised five more cases. Each was checked with the shortest run that
+shows it, and the ones that held are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The sequencer drops the dummy load one clock after the drive is enabled, whether or not a
+       carrier has arrived. In the whole circuit at tt without a carrier, VDDE rose to 2.62 V, the
+       cascode gate to 3.30 V, and the switch gate rested at 0.85 V, so M1 conducted DC. A carrier
+       that stops during operation removes the stage load in the same way.
+     - serious
+     - A carrier detector (cardet) on RFIN tells pa_ctrl when a carrier is present. Without one the
+       dummy load stays on and the switch-gate clamp holds M1 off, and both return within
+       nanoseconds when the carrier stops. The overshoot of VDDE at each abrupt load change is
+       still open, listed under stress_modes in ``signoff/pending``.
+     - carrier_loss, carrier_start and stress_modes (modes: carrier started at full envelope and
+       stopped for 40 ns)
+   * - S2
+     - The thin-oxide logic (kit cells of pa_ctrl, thin-oxide devices of lvlshift and of the driver
+       enables) sits on VDD18 or VDRV, which reach 1.98 V at ff_cold against a 1.95 V rating. The
+       logic inside d_cosim has no transistors, so the stress figure cannot see it.
+     - serious
+     - Not fixed yet. The logic needs an internal rail held under 1.95 V by thick-oxide devices, and
+       that rail must count in the stress figure.
+     - stress_operation at ff_cold shows the visible part. The case stays in ``signoff/pending``.
+   * - S3
+     - aux_power could leave out the modulator's quiescent current drawn from VPA33.
+     - serious
+     - aux_power already adds VPA33 times the VPA33 current that does not reach the feed coil, which
+       holds the error amplifier's output stage and the divider.
+     - aux_power (linearity, tt)
+   * - S4
+     - output_power is judged with the schematic core, while the requirement names the extracted one.
+     - serious
+     - The core is not drawn yet. Once it is, linearity at ss_hot must instantiate the extracted
+       ce_core netlist and fail if it is missing.
+     - ``ce_core_layout`` in ``signoff/pending``
+   * - S5
+     - No row showed that test mode gates the RF drive with a carrier at RFIN.
+     - serious
+     - The modes testbench keeps the 0 dBm carrier on through test mode and reads the switch-gate
+       peak and the carrier at RFOUT.
+     - test_mode_gate and test_mode_output (modes, every corner)

@@ -11,10 +11,12 @@ module pa_ctrl #(
     input  logic sel,
     input  logic clk,
     input  logic rst_n,
+    input  logic carrier,
     output logic en_bias,
     output logic en_mod,
     output logic en_ctrl,
     output logic en_drv,
+    output logic drive,
     output logic dummy,
     output logic atb_vdde,
     output logic atb_vg,
@@ -47,6 +49,7 @@ module pa_ctrl #(
     logic       drive_next;
     logic       dummy_next;
     logic       ready_next;
+    logic       dummy_on;
 
     // Clear every flop while EN or RST_N is low, so a stopped clock cannot leave
     // the amplifier biased. Only the rising edges pass the synchronisers.
@@ -121,22 +124,28 @@ module pa_ctrl #(
             en_mod   <= 1'b0;
             en_ctrl  <= 1'b0;
             en_drv   <= 1'b0;
-            dummy    <= 1'b0;
+            dummy_on <= 1'b0;
             atb_vdde <= 1'b0;
             atb_vg   <= 1'b0;
             ready    <= 1'b0;
         end else begin
-            en_bias <= bias_next;
-            en_mod  <= supply_next;
-            en_ctrl <= supply_next;
-            en_drv  <= drive_next;
-            dummy   <= dummy_next;
-            ready   <= ready_next;
+            en_bias  <= bias_next;
+            en_mod   <= supply_next;
+            en_ctrl  <= supply_next;
+            en_drv   <= drive_next;
+            dummy_on <= dummy_next;
+            ready    <= ready_next;
 
             // Switch the test bus break-before-make, one clock open between sources
             atb_vdde <= next == TEST && !sel_vg && !atb_vg;
             atb_vg   <= next == TEST && sel_vg && !atb_vdde;
         end
     end
+
+    // Gate the drive and hold the dummy load while the carrier is missing
+    // These paths bypass the clock, because a stage that loses its carrier sheds
+    // its load within a few nanoseconds and the supply loop must see the dummy at once.
+    assign drive = en_drv && carrier;
+    assign dummy = dummy_on || (en_mod && !carrier);
 
 endmodule

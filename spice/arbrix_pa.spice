@@ -8,19 +8,22 @@
 .subckt arbrix_pa rfin rfout env ibias en test sel clk rst_n atb vpa33 vdd33 vdrv vdd18 vss
 
 * sequencer and level shifters
-xctrl en test sel clk rst_n en_bias en_mod_l en_ctrl_l en_drv dummy_l atb_vdde_l atb_vg_l ready
-+ vdd18 vss ctrl
+xctrl en test sel clk rst_n carrier en_bias en_mod_l en_ctrl_l en_drv drive dummy_l atb_vdde_l
++ atb_vg_l ready vdd18 vss ctrl
 xshift en_mod_l en_ctrl_l dummy_l atb_vdde_l atb_vg_l en_mod en_ctrl dummy atb_vdde atb_vg
 + vdd18 vdd33 vss lvlshift
 
 * bias
-xbias ibias en_bias ib_amp ib_ctrl ib_drv vdd18 vss bias
+xbias ibias en_bias ib_amp ib_ctrl ib_drv ib_det vdd18 vss bias
+
+* carrier detector, holds the dummy load and the switch-gate clamp without drive
+xdet rfin en_bias ib_det carrier vdd18 vss cardet
 
 * envelope path
 xenv env vdde en_mod dummy ib_amp vdd33 vpa33 vss envmod
 
 * RF path
-xdrv rfin gsw en_drv ib_drv vdrv vss drvnet
+xdrv rfin gsw en_drv drive ib_drv vdrv vss gin drvnet
 xcore drain gsw vdde vg en_ctrl ib_ctrl vdd33 vss ce_core
 xout drain vdde rfout vss outnet
 

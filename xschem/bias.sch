@@ -9,6 +9,7 @@ C {ipin.sym} -200 -340 0 0 {name=p2 lab=EN}
 C {opin.sym} -200 -310 0 0 {name=p3 lab=IB_AMP}
 C {opin.sym} -200 -280 0 0 {name=p4 lab=IB_CTRL}
 C {opin.sym} -200 -250 0 0 {name=p5 lab=IB_DRV}
+C {opin.sym} -200 -160 0 0 {name=p8 lab=IB_DET}
 C {iopin.sym} -200 -220 0 0 {name=p6 lab=VDD18}
 C {iopin.sym} -200 -190 0 0 {name=p7 lab=VSS}
 T {Bias mirror} -200 -480 0 0 0.2 0.2 {}
@@ -67,3 +68,12 @@ C {capa.sym} 1400 500 0 0 {name=C4 m=1 value=80f}
 C {lab_pin.sym} 1400 470 0 1 {name=l35 lab=IB_DRV}
 C {lab_pin.sym} 1400 530 0 1 {name=l36 lab=VSS}
 T {estimated wire load} 1430 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 100 0 0 {name=M7 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 1 {name=l37 lab=IB_DET}
+C {lab_pin.sym} 1780 100 0 0 {name=l38 lab=IBIAS}
+C {lab_pin.sym} 1820 130 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1820 100 0 1 {name=l40 lab=VSS}
+C {capa.sym} 1800 500 0 0 {name=C5 m=1 value=50f}
+C {lab_pin.sym} 1800 470 0 1 {name=l41 lab=IB_DET}
+C {lab_pin.sym} 1800 530 0 1 {name=l42 lab=VSS}
+T {estimated wire load} 1830 490 0 0 0.2 0.2 {}

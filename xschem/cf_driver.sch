@@ -8,6 +8,7 @@ T {Class-F driver} 40 -80 0 0 0.4 0.4 {}
 C {ipin.sym} 40 0 0 0 {name=p1 lab=RFIN}
 C {opin.sym} 40 30 0 0 {name=p2 lab=GSW}
 C {ipin.sym} 40 60 0 0 {name=p3 lab=EN_DRV}
+C {ipin.sym} 40 300 0 0 {name=p11 lab=DRIVE}
 C {iopin.sym} 40 90 0 0 {name=p4 lab=IB_DRV}
 C {iopin.sym} 40 120 0 0 {name=p5 lab=VDRV}
 C {iopin.sym} 40 150 0 0 {name=p6 lab=VSS}
@@ -104,12 +105,12 @@ C {lab_pin.sym} 1040 730 0 1 {name=l58 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1000 760 0 0 {name=l59 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1040 790 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 760 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=M9 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=M9 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 730 0 1 {name=l62 sig_type=std_logic lab=GSW}
-C {lab_pin.sym} 1360 760 0 0 {name=l63 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1360 760 0 0 {name=l63 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 1400 790 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 760 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {holds the switch gate low with the carrier still on} 1320 810 0 0 0.2 0.2 {}
+T {holds the switch gate low until the drive is released, strong enough that the carrier leaves under 0.1 V on it} 1320 810 0 0 0.2 0.2 {}
 C {capa.sym} 1740 760 0 0 {name=C10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1740 730 0 1 {name=l66 sig_type=std_logic lab=DDRV}
 C {lab_pin.sym} 1740 790 0 1 {name=l67 sig_type=std_logic lab=VSS}
@@ -118,3 +119,14 @@ C {capa.sym} 2100 760 0 0 {name=C11 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 2100 730 0 1 {name=l68 sig_type=std_logic lab=GIN}
 C {lab_pin.sym} 2100 790 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {estimated wire load} 2040 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 980 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 950 0 1 {name=l70 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 280 980 0 0 {name=l71 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 320 1010 0 1 {name=l72 sig_type=std_logic lab=DRVB}
+C {lab_pin.sym} 320 980 0 1 {name=l73 sig_type=std_logic lab=VDRV}
+T {drive release inverter, turns the clamp within 1 ns} 240 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 980 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 950 0 1 {name=l74 sig_type=std_logic lab=DRVB}
+C {lab_pin.sym} 640 980 0 0 {name=l75 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 680 1010 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 980 0 1 {name=l77 sig_type=std_logic lab=VSS}

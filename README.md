@@ -10,15 +10,16 @@ technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Drive
 Wuen and Wen), sections 2 to 4.
 
 ```
- RFIN ─[cf_driver + drvnet coils]──── GSW ──────────────┐ switch gate
-                                                          ▼
+ RFIN ─┬─[cf_driver + drvnet coils]───── GSW ───────────┐ switch gate
+       └─[cardet]─► CARRIER                             ▼
  ENV ─►[erramp]─►[passdev]── VDDE ─┬─[feed coil]─┬─[ce_core: M1 nfet_01v8 switch,
         ▲ min(ENV, 0.82 V)    │    │             │   M2 g5v0d10v5 cascode in deep n-well,
         └──── divider ◄───────┘    ▼             │   replicas, 25 pF gate bypass to VDDE]
                           VG = min(VDDE, 1.7 V) + Vth    DRAIN
-                                                 └─[outnet: shunt C, L0-C0]── RFOUT 50 ohm
- IBIAS ─►[bias]─► erramp, control circuit, driver
- EN TEST SEL CLK RST_N ─►[ctrl: pa_ctrl in Icarus, kit buffers]─►[lvlshift, VDD18 detector]─► enables
+                                                 └─[outnet: series C]── RFOUT 50 ohm
+ IBIAS ─►[bias]─► erramp, control circuit, driver, cardet
+ EN TEST SEL CLK RST_N CARRIER ─►[ctrl: pa_ctrl in Icarus, kit buffers]─► EN_DRV, DRIVE
+                                          └─►[lvlshift, VDD18 detector]─► EN_MOD, EN_CTRL, DUMMY
  VDDE, VG ─►[testbus]─► ATB
 ```
 
