@@ -61,7 +61,8 @@ First review
        of AM-PM alone.
      - serious
      - Feedthrough at least 60 dB under full output, within a split of the 5 degree budget.
-     - am_pm at every corner, feedthrough_db printed by func at ENV = 0
+     - am_pm at every corner, feedthrough_db printed by func at ENV = 0. CI reads -32.8 dB at
+       ss_hot and -38.7 dB at tt, so the fix is not reached yet and am_pm stays pending.
    * - R7
      - The switch-gate swing scales with VDRV and reaches 103% of the thin-oxide rating at ff_cold.
      - serious
@@ -126,7 +127,9 @@ shows it, and the ones that held are listed here.
      - serious
      - Not fixed yet. The logic needs an internal rail held under 1.95 V by thick-oxide devices, and
        that rail must count in the stress figure.
-     - stress_operation at ff_cold shows the visible part. The case stays in ``signoff/pending``.
+     - stress_operation at ff_cold reads 106.6% on the CARRIER input buffer of ctrl, and
+       stress_startup at ff_cold 105.4% on the driver's enable inverter. Both rows and the case
+       (``thin_oxide_logic``) stay in ``signoff/pending``.
    * - S3
      - aux_power could leave out the modulator's quiescent current drawn from VPA33.
      - serious

@@ -5,9 +5,9 @@ chip. The radio delivers the phase-modulated carrier at RFIN and the envelope as
 class-F driver squares the carrier and switches a cascode class-E stage, whose supply VDDE is set to
 twice ENV by an amplitude modulator, so the output amplitude follows the envelope. A self-biased
 control circuit holds the cascode gate one threshold above VDDE, which keeps the switch node near
-VDDE at every envelope level and so holds AM-PM within 5 degrees from 10% to 100% envelope. The
-technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver Stage" (Tsou,
-Wuen and Wen), sections 2 to 4.
+VDDE at every envelope level. The 5 degree AM-PM target from 10% to 100% envelope rests on it, and
+the first cut does not meet it yet (see the results). The technique follows "A Polar Modulated CMOS
+Class-E Amplifier with a Class-F Driver Stage" (Tsou, Wuen and Wen), sections 2 to 4.
 
 ```
  RFIN ─┬─[cf_driver + drvnet coils]───── GSW ───────────┐ switch gate
@@ -23,9 +23,54 @@ Wuen and Wen), sections 2 to 4.
  VDDE, VG ─►[testbus]─► ATB
 ```
 
+The output network is the 1.6 nH feed coil and a series MIM into 50 ohm. The drain capacitance of
+the 2 mm cascode already exceeds the class-E shunt value, so no shunt capacitor is added, and a
+series resonator of Q = 10 coils cost more power than its filtering was worth.
+
+A carrier detector (cardet) on RFIN tells the sequencer when the carrier is present. Until it is,
+the dummy load stays on VDDE and the switch gate is clamped low, so the modulator never loses its
+load to a stage that has no drive. When the carrier stops, both return within about 10 ns. You
+should keep ENV at 10% or more while the carrier is on, because the error amplifier leaves
+saturation slowly after ENV has been at zero.
+
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/arbrix.toml` as `.ci/run` calls it, on transistor-level
+schematics. The worst corner is given, with the corner in brackets, and the testbench is named in
+the last column.
+
+| Row | Limit | Result | Status | Testbench |
+|---|---|---|---|---|
+| Output at full envelope | at least 12 dBm | 14.38 dBm (tt) | met | func |
+| Output change, 100% to 10% envelope | 18 to 22 dB | 25.75 dB (ss_hot), 23.80 at best | missed | func |
+| Feedthrough at zero envelope, against full | printed | -32.8 dB (ss_hot), -38.7 dB at tt | | func |
+| AM-PM, 10% to 100% | at most 5 deg | 21.5 deg (ss_hot), 7.9 at best | missed | linearity |
+| AM-PM, stretch | at most 3 deg | 21.5 deg (ss_hot) | missed | linearity |
+| AM-AM, deviation from a line | at most 1 dB | 1.48 dB (ss_cold), 0.70 at tt | missed | linearity |
+| AM-PM under mismatch | at most 5 deg | 17.6 deg (tt, 6 samples) | missed | linearity |
+| AM-AM under mismatch | at most 1 dB | 0.75 dB (tt, 6 samples) | met | linearity |
+| Output power, full envelope | at least 12 dBm | 12.23 dBm (ss_hot), schematic core | met | linearity |
+| PAE, full envelope | at least 25% | 28.9% (ss_hot) | met | linearity |
+| PAE, stretch | at least 35% | 33.6% (tt) | missed | linearity |
+| Driver, modulator quiescent, bias and control power | at most 28 mW | 6.72 mW (tt) | met | linearity |
+| Envelope path bandwidth | at least 20 MHz | 8.9 MHz (tt, full envelope) | missed | envloop |
+| Envelope loop phase margin | at least 50 deg | 40.9 deg (tt, full envelope) | missed | envloop |
+| Test-mode phase margin | at least 50 deg | 72.4 deg (ss_cold, full envelope) | met | envloop |
+| Device stress, RF on | at most 100% | 106.6% (ff_cold), 98.9% at tt | missed | linearity |
+| Device stress, mode changes | at most 100% | 163.8% (ss_cold) | missed | modes |
+| Device stress, power-up in three orders | at most 100% | 105.4% (ff_cold), 97.5% at tt | missed | startup |
+| Settling after enable | at most 2 us | 0.62 us (tt) | met | startup |
+| Test-bus reading error | at most 3% | 12.7% (ff_cold), 3.8% at tt | missed | testbus |
+| Test-bus error under mismatch | at most 3% | 3.9% (tt, 20 samples) | missed | testbus |
+| Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.045 V (ss_hot) | met | modes |
+| Output carrier in test mode | at most -45.5 dBm | -65.2 dBm (ff_cold) | met | modes |
+| Dummy load back after the carrier stops | at most 10 ns | 9.0 ns (ff_cold) | met | modes |
+| Drive released after the carrier returns | at most 20 ns | 3.6 ns (ss_cold) | met | modes |
+
+The real-number model, the logic bench and the flow of pa_ctrl are not built yet, so their rows are
+not measured. The planted fault (the replica's source on VSS) drops func at tt to -18.9 dBm and
+is caught. Each testbench runs within the time that its run is given at one thread, and the whole
+of `.ci/run` takes about 12 minutes on 8 cores.
 
 Every figure names the run that made it: the testbench, the corner, and the view (schematic means
 transistor-level schematics with junction areas and estimated wire loads, no layout). Figures not
@@ -76,7 +121,7 @@ is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf schematics: ce_core, cf_driver, erramp, passdev, bias, lvlshift, testbus |
+| `xschem/` | Leaf schematics: ce_core, cf_driver, cardet, erramp, passdev, bias, lvlshift, testbus |
 | `spice/` | Levels above: coil model, drvnet, outnet, envmod, ctrl, arbrix_pa |
 | `rtl/` | pa_ctrl sequencer in SystemVerilog |
 | `bench/` | ngspice testbenches, their Tcl post-processing and the measurement library |
