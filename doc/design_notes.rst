@@ -21,6 +21,12 @@ Races in the self-check
    The test bus turns on in the same clock as the drive stops, so waits on the two events in sequence
    missed the second. The testbench now samples both at the clock edge. The RTL was right.
 
+The clock input buffer rang over its rating
+   With nothing on its output, the clock input buffer of ctrl overshot VDD18 at each edge, and the
+   first linearity run at tt read 100.5% on it. The buffered pins now carry estimated wire and
+   logic input loads (10 fF, 20 fF on the clock), as the drawn block will have, and the buffer no
+   longer sets the worst figure at tt.
+
 Bias
 ----
 

@@ -29,7 +29,7 @@ series resonator of Q = 10 coils cost more power than its filtering was worth.
 
 A carrier detector (cardet) on RFIN tells the sequencer when the carrier is present. Until it is,
 the dummy load stays on VDDE and the switch gate is clamped low, so the modulator never loses its
-load to a stage that has no drive. When the carrier stops, both return within about 10 ns. You
+load to a stage that has no drive. When the carrier stops, both return within 10 ns (9.0 ns at worst, carrier_loss in the modes testbench). You
 should keep ENV at 10% or more while the carrier is on, because the error amplifier leaves
 saturation slowly after ENV has been at zero.
 
