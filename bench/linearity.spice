@@ -2,7 +2,7 @@
 .include ../spice/arbrix_pa.spice
 .include fixture.spice
 
-.param rf_amp=0.6325 t_en=20n t_rf=600n first=60n hold=50n
+.param rf_amp=0.6325 t_en=20n t_rf=600n first=120n hold=100n
 .param t_stop={t_rf+first+5*hold}
 .csparam t_rf={t_rf}
 .csparam t_stop={t_stop}
@@ -10,6 +10,8 @@
 .csparam hold={hold}
 
 * envelope steps 10, 16, 25, 40, 63 and 100% of 0.8 V, rising, so each level settles from below
+* Each level is held for 100 ns, five time constants of an 8 MHz loop, and the first for 120 ns
+* after the carrier starts. Each is read in its last 8 ns.
 venv env_s 0 pwl(0 0.08 {t_rf+first} 0.08 {t_rf+first+2n} 0.128 {t_rf+first+hold} 0.128
 + {t_rf+first+hold+2n} 0.2 {t_rf+first+2*hold} 0.2 {t_rf+first+2*hold+2n} 0.32
 + {t_rf+first+3*hold} 0.32 {t_rf+first+3*hold+2n} 0.504 {t_rf+first+4*hold} 0.504
@@ -43,7 +45,7 @@ let p_mod_loss = -(v(vpa33) - v(xpa.vdde))*i(vpa33)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata linearity.txt v(rfout) v(rfin) i_in p_vdde p_vpa33 p_vdd33 p_vdrv p_vdd18 p_mod_aux p_mod_loss
+wrdata linearity.txt v(rfout) v(rfin) i_in p_vdde p_vpa33 p_vdd33 p_vdrv p_vdd18 p_mod_aux p_mod_loss v(env) v(xpa.vdde) v(xpa.xenv.fb)
 
 shell rm -f windows.txt
 let step = 0

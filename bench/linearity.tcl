@@ -16,7 +16,10 @@ foreach step {0 1 2 3 4 5} envelope $envelopes {
     lassign [run::carrier $table v(rfin) $start] input_amplitude input_phase
     lappend amplitudes $amplitude
     lappend phases [measure::wrap [expr {$output_phase - $input_phase}]]
-    puts [format "linearity: envelope %.3f V, output %.4f V, phase %.2f deg" $envelope $amplitude [lindex $phases end]]
+    set target [expr {2.0 * [run::average $table v(env) $start]}]
+    set vdde [run::average $table v(xpa.vdde) $start]
+    puts [format "linearity: envelope %.3f V, VDDE %.4f V against 2 x ENV %.4f V, output %.4f V, phase %.2f deg" \
+        $envelope $vdde $target $amplitude [lindex $phases end]]
 }
 run::figure ampm_pp_deg [measure::peak_to_peak [measure::unwrap $phases]]
 run::figure amam_dev_db [measure::line_deviation_db $envelopes $amplitudes]
@@ -35,6 +38,22 @@ run::figure pae_pct [expr {100.0 * ($pout - $pin) / ($power(p_vdde) + $power(p_v
 run::figure aux_mw [expr {1e3 * ($power(p_vdrv) + $power(p_vdd33) + $power(p_vdd18) + $power(p_mod_aux))}]
 run::figure eff_overall_pct [expr {100.0 * $pout / $supplies}]
 run::figure mod_loss_mw [expr {1e3 * $power(p_mod_loss)}]
+
+# Carrier on the supply and the feedback node, as the swing and from the DFT
+foreach {name node} {vdde v(xpa.vdde) fb v(xpa.xenv.fb)} {
+    set swing [run::swing $table $node $start]
+    lassign [run::carrier $table $node $start] fundamental
+    puts [format "linearity: carrier on %s %.2f mV peak to peak, fundamental %.2f mV peak to peak" \
+        $name [expr {1e3 * $swing}] [expr {2e3 * $fundamental}]]
+    run::figure ${name}_ripple_mv [expr {1e3 * $swing}]
+}
+
+# Harmonics at full envelope
+foreach order {2 3} {
+    lassign [measure::dft [measure::column $table time] [measure::column $table v(rfout)] \
+        [expr {$order * $run::carrier}] $start [expr {$order * $run::cycles}]] harmonic
+    run::figure h${order}_dbc [expr {20.0 * log10(max($harmonic, 1e-12) / [lindex $amplitudes end])}]
+}
 run::figure vdde_power_mw [expr {1e3 * $power(p_vdde)}]
 run::figure driver_power_mw [expr {1e3 * $power(p_vdrv)}]
 

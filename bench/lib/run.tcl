@@ -82,3 +82,22 @@ proc run::stress_note {folder} {
     close $channel
     puts "note: worst stress on [lrange [stress::label [file join $folder stress.map] [expr {int($index)}]] 1 end]"
 }
+
+# Largest less smallest sample of a column over the carrier window
+proc run::swing {table name start} {
+    variable carrier
+    variable cycles
+    set stop [expr {$start + $cycles / $carrier}]
+    set times [measure::column $table time]
+    measure::check_window $times $start $stop
+    set window {}
+    foreach time $times value [measure::column $table $name] {
+        if {$time >= $start && $time <= $stop} {
+            lappend window $value
+        }
+    }
+    if {[llength $window] < 2 * $cycles} {
+        error "run: only [llength $window] samples of $name in the window at $start"
+    }
+    return [measure::peak_to_peak $window]
+}
