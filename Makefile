@@ -7,7 +7,7 @@ BUILD    := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim test func clean
+.PHONY: all netlists cosim test func envloop_agreement clean
 
 all: netlists cosim
 
@@ -33,6 +33,10 @@ test: all
 
 func: all
 	signoff sim signoff/arbrix.toml func --corner tt
+
+# Test-mode loop gain by AC analysis against the envloop transient, kept in doc/
+envloop_agreement: all
+	tclsh bench/envloop_agree.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -7,30 +7,30 @@
 .param t_meas={t_rf+50n} t_stop={t_meas+200n}
 .csparam t_meas={t_meas}
 .csparam t_stop={t_stop}
+.csparam rf_amp={rf_amp}
+.csparam vdde_target={1.6*level}
 
-* envelope at its level with 2 mV tones for the closed-loop response
+* Envelope at its level with 10 mV tones for the closed-loop response
+* Every tone here and in the probe is an odd multiple of 5 MHz, so no sum or difference
+* of two tones lands on a third, and the 200 ns window holds whole periods of each.
 venv env_s env_1 dc {0.8*level}
-venv_5 env_1 env_2 sin(0 2m 5meg)
-venv_20 env_2 env_3 sin(0 2m 20meg)
-venv_30 env_3 env_4 sin(0 2m 30meg)
-venv_40 env_4 env_5 sin(0 2m 40meg)
-venv_50 env_5 env_6 sin(0 2m 50meg)
-venv_60 env_6 env_7 sin(0 2m 60meg)
-venv_80 env_7 env_8 sin(0 2m 80meg)
-venv_100 env_8 0 sin(0 2m 100meg)
+venv_5 env_1 env_2 sin(0 10m 5meg)
+venv_25 env_2 env_3 sin(0 10m 25meg)
+venv_45 env_3 env_4 sin(0 10m 45meg)
+venv_85 env_4 0 sin(0 10m 85meg)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 {test*vdd}
 vsel sel_s 0 0
 
 .control
-* inject 1 mV tones in the feedback path through the loop probe
-compose frequencies values 10e6 15e6 25e6 35e6 45e6 55e6 65e6 75e6 90e6 110e6 140e6
+* Inject 10 mV tones through the loop probe behind the RF low-pass
+compose frequencies values 15e6 35e6 55e6 95e6 155e6
 let points = floor(t_stop/0.25e-9) + 2
 let times = vector(points)*0.25e-9
 let tones = 0*times
 let index = 0
 while index < length(frequencies)
-  let tones = tones + 1e-3*sin(2*pi*frequencies[index]*times)
+  let tones = tones + 10e-3*sin(2*pi*frequencies[index]*times)
   let index = index + 1
 end
 let wave = vector(2*points)
@@ -46,7 +46,10 @@ save v(xpa.xenv.fb) v(xpa.xenv.fbdiv) v(env) v(xpa.vdde)
 tran 0.1n $&t_stop $&t_meas
 set wr_singlescale
 set wr_vecnames
+option numdgt=12
 wrdata envloop.txt v(xpa.xenv.fb) v(xpa.xenv.fbdiv) v(env) v(xpa.vdde)
 echo "measure $&t_meas" > windows.txt
+echo "carrier $&rf_amp" >> windows.txt
+echo "target $&vdde_target" >> windows.txt
 .endc
 .end

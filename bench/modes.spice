@@ -1,21 +1,22 @@
-* Arbrix device stress through carrier start and loss, envelope steps, test mode and disable
+* Arbrix device stress and VDDE tracking through carrier loss, envelope steps, test mode and disable
 .include ../spice/arbrix_pa.spice
 .include fixture.spice
 
 .param rf_amp=0.6325 t_en=20n t_rf=600n
-.param t_off={t_rf+220n} t_on={t_rf+260n} t_test_on={t_rf+290n} t_test_off={t_rf+440n}
-.param t_gated={t_rf+410n} t_window={t_rf+415n} t_disable={t_rf+590n} t_stop={t_rf+620n}
+.param t_test_on={t_rf+520n} t_test_off={t_rf+670n}
+.param t_gated={t_rf+640n} t_window={t_rf+645n} t_disable={t_rf+820n} t_stop={t_rf+850n}
 .csparam t_rf={t_rf}
-.csparam t_off={t_off}
-.csparam t_on={t_on}
 .csparam t_gated={t_gated}
 .csparam t_window={t_window}
 .csparam t_test_off={t_test_off}
+.csparam t_disable={t_disable}
 .csparam t_stop={t_stop}
 
-* carrier starts at full envelope, then 100% to 10% and back, over range to 1.0 V and 1.8 V
+* Carrier starts at full envelope, then 100% to 10% and back, over range to 1.0 V and 1.8 V,
+* then 10% and 40% for the carrier gaps there and back to full scale before test mode
 venv env_s 0 pwl(0 0.8 {t_rf+30n} 0.8 {t_rf+32n} 0.08 {t_rf+70n} 0.08 {t_rf+72n} 0.8
-+ {t_rf+110n} 0.8 {t_rf+112n} 1.0 {t_rf+150n} 1.0 {t_rf+152n} 1.8 {t_rf+190n} 1.8 {t_rf+192n} 0.8)
++ {t_rf+110n} 0.8 {t_rf+112n} 1.0 {t_rf+150n} 1.0 {t_rf+152n} 1.8 {t_rf+190n} 1.8 {t_rf+192n} 0.8
++ {t_rf+290n} 0.8 {t_rf+292n} 0.08 {t_rf+390n} 0.08 {t_rf+392n} 0.32 {t_rf+490n} 0.32 {t_rf+492n} 0.8)
 
 * test mode entered and left at full envelope, then disable with the carrier on
 vtest test_s 0 pwl(0 0 {t_test_on} 0 {t_test_on+0.2n} {vdd} {t_test_off} {vdd} {t_test_off+0.2n} 0)
@@ -23,15 +24,23 @@ ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd} {t_disable} {vdd} {t_disable+0.2n}
 vsel sel_s 0 0
 
 .control
-* stop the carrier at full envelope for 40 ns
-let gap = 0*vector(10)
+* Stop the carrier for 40 ns at full envelope, 10% and 40%
+let gap = 0*vector(26)
+let gap[0] = 0
 let gap[1] = 1
-let gap[2] = t_off
-let gap[3] = 1
-let gap[4] = t_off + 1n
-let gap[6] = t_on
-let gap[8] = t_on + 1n
-let gap[9] = 1
+let index = 0
+while index < 3
+  let stop = t_rf + 220e-9 + index*100e-9
+  let gap[2 + 8*index] = stop
+  let gap[3 + 8*index] = 1
+  let gap[4 + 8*index] = stop + 1e-9
+  let gap[5 + 8*index] = 0
+  let gap[6 + 8*index] = stop + 40e-9
+  let gap[7 + 8*index] = 0
+  let gap[8 + 8*index] = stop + 41e-9
+  let gap[9 + 8*index] = 1
+  let index = index + 1
+end
 alter @vgap[pwl] = gap
 
 * even grid in the test-mode window
@@ -44,7 +53,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* dummy load back after the carrier stops, drive released after it returns
+* dummy load back after the carrier stops, drive released after it returns, at full envelope
+let t_off = t_rf + 220e-9
+let t_on = t_rf + 260e-9
 meas tran dummy_back when v(xpa.dummy)=1.65 rise=1 td=$&t_off
 meas tran drive_back when v(xpa.drive)=0.9 rise=1 td=$&t_on
 let carrier_loss_ns = (dummy_back - t_off)*1e9
@@ -58,14 +69,26 @@ let first = count - mean(time ge t_window)*count
 let last = count - mean(time gt t_test_off)*count
 let keep_time = time[$&first,$&last]
 let keep_out = v(rfout)[$&first,$&last]
+let first = count - mean(time ge t_rf)*count
+let last = count - mean(time gt t_disable)*count
+let track_time = time[$&first,$&last]
+let track_vdde = v(xpa.vdde)[$&first,$&last]
+let track_fb = v(xpa.xenv.fb)[$&first,$&last]
 set simulation = $curplot
 setplot new
 let time = {$simulation}.keep_time
 let v_rfout = {$simulation}.keep_out
 setscale time
 wrdata modes.txt v_rfout
+setplot new
+let time = {$simulation}.track_time
+let v_vdde = {$simulation}.track_vdde
+let v_fb = {$simulation}.track_fb
+setscale time
+wrdata tracking.txt v_vdde v_fb
 setplot $simulation
 echo "test $&t_window" > windows.txt
+echo "carrier $&t_rf" >> windows.txt
 
 * worst device voltage over the whole run
 shell tclsh $ROOT/bench/lib/stress.tcl run.sp stress.ctl stress.map

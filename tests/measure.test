@@ -206,4 +206,188 @@ test settle-zero-final {a final value of zero fails} -body {
     measure::settle_time {0 1 2} {1 0.5 0.0} 0 0.01
 } -returnCodes error -match glob -result {*zero*}
 
+# AC tables
+test table-ac-scale {an AC table reads with frequency as its scale} -body {
+    set table [measure::read_table [file join $cases ac_good.txt] frequency]
+    list [measure::column $table frequency] [measure::column $table fb_im]
+} -result {{5.000000e+06 1.000000e+07} {0.0 -0.5}}
+
+test table-ac-as-time {an AC table is refused where a time scale is expected} -body {
+    measure::read_table [file join $cases ac_good.txt]
+} -returnCodes error -match glob -result {*no header beginning with time}
+
+# Whole-period windows
+test whole-cycles-known {a 200 ns window holds one 5 MHz period and 488 carrier periods} -body {
+    measure::whole_cycles 200e-9 {5e6 155e6 2.44e9}
+} -result {1 31 488}
+
+test whole-cycles-part {a tone with a part period in the window fails} -body {
+    measure::whole_cycles 200e-9 {5e6 7.5e6}
+} -returnCodes error -match glob -result {*1.5 periods of 7.5e6 Hz*}
+
+test whole-cycles-garbled {a word among the tones fails} -body {
+    measure::whole_cycles 200e-9 {5e6 x}
+} -returnCodes error -match glob -result {*'x' is not a positive frequency}
+
+# Trusted phase margin
+test trusted-margin-known {a clean loop gain gives its interpolated crossing and margin} -body {
+    lassign [measure::trusted_margin {{1e6 4.0 -100.0} {100e6 0.25 -140.0}}] crossing margin
+    list [near $crossing 10e6 1.0] [near $margin 60.0 1e-6]
+} -result {1 1}
+
+test trusted-margin-rise {a magnitude that rises after the crossing fails} -body {
+    measure::trusted_margin {{10e6 3.0 -100.0} {30e6 0.9 -130.0} {50e6 0.95 -150.0} {100e6 0.3 -170.0}}
+} -returnCodes error -match glob -result {*rises from 30e6 to 50e6 Hz*}
+
+test trusted-margin-rise-before {a magnitude that rises into the crossing fails} -body {
+    measure::trusted_margin {{10e6 1.8 -100.0} {30e6 1.9 -110.0} {50e6 0.9 -150.0} {100e6 0.3 -170.0}}
+} -returnCodes error -match glob -result {*rises from 10e6 to 30e6 Hz*}
+
+test trusted-margin-two-crossings {a loop gain that crosses unity three times fails} -body {
+    measure::trusted_margin {{10e6 3.0 -100.0} {30e6 0.8 -130.0} {50e6 1.2 -150.0} {100e6 0.3 -170.0}}
+} -returnCodes error -match glob -result {*crosses unity 3 times*}
+
+test trusted-margin-impossible {a margin above 180 degrees fails} -body {
+    measure::trusted_margin {{1e6 4.0 20.0} {100e6 0.25 10.0}}
+} -returnCodes error -match glob -result {*195.0 degrees is impossible*}
+
+test trusted-margin-negative {a margin below zero fails} -body {
+    measure::trusted_margin {{1e6 4.0 -170.0} {100e6 0.25 -200.0}}
+} -returnCodes error -match glob -result {*impossible*}
+
+test trusted-margin-garbled {a word in place of a magnitude fails} -body {
+    measure::trusted_margin {{1e6 x -100.0} {100e6 0.25 -140.0}}
+} -returnCodes error -match glob -result {*loop gain at 1e6 Hz*}
+
+# Closed-loop bandwidth against the DC gain
+test closed-loop-bandwidth-known {the -3 dB point is taken against the DC gain, not the first tone} -body {
+    lassign [measure::closed_loop_bandwidth {{5e6 1.8} {20e6 1.5} {50e6 1.2}} 2.0 0.2] frequency kind
+    list [near $frequency 25.47e6 0.01e6] $kind
+} -result {1 crossed}
+
+test closed-loop-bandwidth-above {a response flat to the last tone is a lower bound} -body {
+    measure::closed_loop_bandwidth {{5e6 2.0} {85e6 1.9}} 2.0 0.2
+} -result {85e6 above}
+
+test closed-loop-bandwidth-far {a first tone far from the DC gain fails} -body {
+    measure::closed_loop_bandwidth {{5e6 3.3} {25e6 2.0} {85e6 1.0}} 2.0 0.2
+} -returnCodes error -match glob -result {*far from its DC value 2.0}
+
+test closed-loop-bandwidth-half {a gain of 1 against a DC value of 2 fails} -body {
+    measure::closed_loop_bandwidth {{5e6 1.0} {25e6 0.9} {85e6 0.5}} 2.0 0.2
+} -returnCodes error -match glob -result {*far from its DC value*}
+
+test closed-loop-bandwidth-garbled {a missing gain fails} -body {
+    measure::closed_loop_bandwidth {{5e6 2.0} {25e6 {}}} 2.0 0.2
+} -returnCodes error -match glob -result {*closed-loop gain at 25e6 Hz*}
+
+# Return ratios
+test return-ratio-sign {-y/x keeps its sign and phase} -body {
+    list [measure::return_ratio 1.0 0.0 -2.0 0.0] [measure::return_ratio 1.0 0.0 2.0 0.0] [measure::return_ratio 0.0 1.0 1.0 0.0]
+} -result {{2.0 0.0} {2.0 180.0} {1.0 90.0}}
+
+test return-ratio-empty {no forward signal fails} -body {
+    measure::return_ratio 0.0 0.0 1.0 0.0
+} -returnCodes error -match glob -result {*no signal*}
+
+test double-injection-known {loaded voltage and current ratios give the true loop gain} -body {
+    # T = 3 with a source to load ratio of 0.5 reads Tv = 5 and Ti = 11
+    lassign [measure::double_injection {5.0 0.0} {11.0 0.0}] magnitude phase
+    list [near $magnitude 3.0 1e-9] [near $phase 0.0 1e-9]
+} -result {1 1}
+
+test double-injection-inverted {a loop gain of -3 keeps its phase of 180 degrees} -body {
+    lassign [measure::double_injection {4.0 180.0} {7.0 180.0}] magnitude phase
+    list [near $magnitude 3.0 1e-9] [near [measure::wrap $phase] 180.0 1e-6]
+} -result {1 1}
+
+# Agreement of two methods
+test agreement-known {differences are taken tone by tone} -body {
+    lassign [measure::agreement {{10e6 2.0 -100.0} {30e6 1.0 -130.0}} {{10e6 1.0 -104.0} {30e6 1.0 -120.0}}] rows db deg
+    list [near [lindex $rows 0 1] 6.0206 1e-3] [near [lindex $rows 1 2] -10.0 1e-9] [near $db 6.0206 1e-3] [near $deg 10.0 1e-9]
+} -result {1 1 1 1}
+
+test agreement-orders {the worst is found whichever tone holds it} -body {
+    lassign [measure::agreement {{10e6 1.0 0.0} {30e6 2.0 -3.0}} {{10e6 1.0 -1.0} {30e6 1.0 0.0}}] rows db_last deg_last
+    lassign [measure::agreement {{10e6 2.0 -3.0} {30e6 1.0 0.0}} {{10e6 1.0 0.0} {30e6 1.0 -1.0}}] rows db_first deg_first
+    list [near $db_last 6.0206 1e-3] [near $db_first 6.0206 1e-3] $deg_last $deg_first
+} -result {1 1 3.0 3.0}
+
+test agreement-tones {tones that differ fail} -body {
+    measure::agreement {{10e6 1.0 0.0}} {{15e6 1.0 0.0}}
+} -returnCodes error -match glob -result {*compared with*}
+
+test agreement-empty {an empty set fails} -body {
+    measure::agreement {} {}
+} -returnCodes error -match glob -result {*non-empty*}
+
+# DFT with the trend removed
+test dft-detrended-ramp {a cosine on a ramp reads as the cosine alone} -body {
+    lassign [sampled_cosine 0.01 5e6 30.0 400e-9] times values
+    set values [lmap time $times value $values {expr {$value + 0.2 + 0.05 * $time / 200e-9}}]
+    lassign [measure::dft_detrended $times $values 5e6 100e-9 1] amplitude phase
+    lassign [measure::dft $times $values 5e6 100e-9 1] plain_amplitude plain_phase
+    list [near $amplitude 0.01 1e-4] [near $phase 30.0 0.5] [expr {abs($plain_phase - 30.0) > 10.0}]
+} -result {1 1 1}
+
+test dft-detrended-sign {a lagging cosine keeps its sign} -body {
+    lassign [sampled_cosine 0.02 25e6 -70.0 400e-9] times values
+    lassign [measure::dft_detrended $times $values 25e6 100e-9 5] amplitude phase
+    list [near $amplitude 0.02 2e-4] [near $phase -70.0 0.5]
+} -result {1 1}
+
+test dft-detrended-part-cycle {a part cycle is refused} -body {
+    measure::dft_detrended {0 1 2} {0 1 0} 1.0 0 1.5
+} -returnCodes error -match glob -result {*whole number of cycles*}
+
+test loop-gain-detrended {the loop gain reads through a drift with the detrended transform} -body {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set forward {}
+    set return {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {$i * 0.1e-9}]
+        lappend times $time
+        lappend forward [expr {0.01 * cos(2 * $pi * 5e6 * $time) + 0.03 * $time / 400e-9}]
+        lappend return [expr {-3.0 * 0.01 * cos(2 * $pi * 5e6 * $time - 60.0 * $pi / 180)}]
+    }
+    lassign [lindex [measure::loop_gain $times $forward $return {5e6} 100e-9 200e-9 dft_detrended] 0] frequency magnitude phase
+    list [near $magnitude 3.0 0.02] [near $phase -60.0 0.3]
+} -result {1 1}
+
+# Band excursions
+test band-excursion-known {a step overshoot is read against its band and a droop against its target} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+        lappend values [expr {$i == 20 ? 1.85 : ($i == 70 ? 1.45 : 1.6)}]
+    }
+    lassign [measure::band_excursion $times $values {{0 50e-9 0.16 1.6} {60e-9 100e-9 1.6 1.6}}] worst time
+    list [near $worst 0.25 1e-9] [near $time 20e-9 1e-15]
+} -result {1 1}
+
+test band-excursion-orders {the worst is found in the first or the last segment} -body {
+    set times {0 1 2 3 4 5}
+    set first [measure::band_excursion $times {1.0 1.4 1.0 1.0 1.1 1.0} {{0 2 1.0 1.0} {3 5 1.0 1.0}}]
+    set last [measure::band_excursion $times {1.0 1.1 1.0 1.0 1.4 1.0} {{0 2 1.0 1.0} {3 5 1.0 1.0}}]
+    list [near [lindex $first 0] 0.4 1e-9] [lindex $first 1] [near [lindex $last 0] 0.4 1e-9] [lindex $last 1]
+} -result {1 1 1 4}
+
+test band-excursion-below {a droop under the band counts as much as an overshoot} -body {
+    lindex [measure::band_excursion {0 1 2} {0.5 0.2 0.5} {{0 2 0.4 0.6}}] 0
+} -result 0.2
+
+test band-excursion-garbled {a word in a segment fails} -body {
+    measure::band_excursion {0 1 2} {0.5 0.5 0.5} {{0 2 x 0.6}}
+} -returnCodes error -match glob -result {*not a number}
+
+test band-excursion-upside-down {a band with low above high fails} -body {
+    measure::band_excursion {0 1 2} {0.5 0.5 0.5} {{0 2 0.6 0.4}}
+} -returnCodes error -match glob -result {*upside down}
+
+test band-excursion-outside {a segment past the data fails} -body {
+    measure::band_excursion {0 1 2} {0.5 0.5 0.5} {{1 5 0.4 0.6}}
+} -returnCodes error -match glob -result {*outside the data*}
+
 cleanupTests

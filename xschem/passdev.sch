@@ -42,19 +42,19 @@ C {lab_pin.sym} 920 0 0 1 {name=l20 lab=VSS}
 T {Discharges VDDE while EN is low} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RT W=2 L=49 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 1 {name=l21 lab=VDDE}
-C {lab_pin.sym} 0 330 0 1 {name=l22 lab=FB}
+C {lab_pin.sym} 0 330 0 1 {name=l22 lab=DIV}
 C {lab_pin.sym} -20 300 0 0 {name=l23 lab=VSS}
 T {Divider draws 100 uA at 1.6 V, W=2 L=49 for about 0.15% ratio sigma} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=RB W=2 L=49 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 420 0 1 {name=l24 lab=FB}
+C {lab_pin.sym} 0 420 0 1 {name=l24 lab=DIV}
 C {lab_pin.sym} 0 480 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 450 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CT model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 1 {name=l27 lab=VDDE}
-C {lab_pin.sym} 300 330 0 1 {name=l28 lab=FB}
-T {CT and CB keep the ratio flat with the amplifier input on FB} 360 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 450 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 420 0 1 {name=l29 lab=FB}
+C {lab_pin.sym} 300 330 0 1 {name=l28 lab=DIV}
+T {CT equals CB plus the filter and amplifier input, so the ratio stays flat} 360 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 450 0 0 {name=CB model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 420 0 1 {name=l29 lab=DIV}
 C {lab_pin.sym} 300 480 0 1 {name=l30 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RD W=50 L=3.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 270 0 1 {name=l31 lab=VDDE}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 580 300 0 0 {name=l33 lab=VSS}
 T {Dummy load, about 45 ohm with the switch} 660 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 450 0 0 {name=MDS L=0.5 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 1 {name=l34 lab=DL}
-C {lab_pin.sym} 580 450 0 0 {name=l35 lab=DUMMY}
+C {lab_pin.sym} 580 450 0 0 {name=l35 lab=DG}
 C {lab_pin.sym} 620 480 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 620 450 0 1 {name=l37 lab=VSS}
 C {capa.sym} 0 650 0 0 {name=CW1 m=1 value=100f}
@@ -74,3 +74,38 @@ C {capa.sym} 300 650 0 0 {name=CW2 m=1 value=200f}
 C {lab_pin.sym} 300 620 0 1 {name=l40 lab=VDDE}
 C {lab_pin.sym} 300 680 0 1 {name=l41 lab=VSS}
 T {estimated wire load} 360 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 850 0 0 {name=RF W=5.73 L=0.54 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 820 0 1 {name=l42 lab=DIV}
+C {lab_pin.sym} 0 880 0 1 {name=l43 lab=FB}
+C {lab_pin.sym} -20 850 0 0 {name=l44 lab=VSS}
+T {RF low-pass into FB, two of about 100 ohm, pole near 330 MHz with CF and the amplifier input} 60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 850 0 0 {name=CF model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 820 0 1 {name=l45 lab=FB}
+C {lab_pin.sym} 300 880 0 1 {name=l46 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 850 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 820 0 1 {name=l47 lab=VDDE}
+C {lab_pin.sym} 600 880 0 1 {name=l48 lab=CMZ}
+T {Miller capacitor around the pass device, sets the crossing with the amplifier gm} 660 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=CT2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 270 0 1 {name=l49 lab=VDDE}
+C {lab_pin.sym} 900 330 0 1 {name=l50 lab=DIV}
+C {sky130_fd_pr/res_high_po.sym} 900 450 0 0 {name=RF2 W=5.73 L=0.54 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 420 0 1 {name=l51 lab=DIV}
+C {lab_pin.sym} 900 480 0 1 {name=l52 lab=FB}
+C {lab_pin.sym} 880 450 0 0 {name=l53 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CB2 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 570 0 1 {name=l54 lab=DIV}
+C {lab_pin.sym} 900 630 0 1 {name=l55 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 850 0 0 {name=RM W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 820 0 1 {name=l56 lab=CMZ}
+C {lab_pin.sym} 900 880 0 1 {name=l57 lab=GATE}
+C {lab_pin.sym} 880 850 0 0 {name=l58 lab=VSS}
+T {About 2.5 kohm, its zero offsets the VDDE pole and keeps the carrier off the gate} 960 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RDR W=1 L=70 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 270 0 1 {name=l59 lab=DUMMY}
+C {lab_pin.sym} 1200 330 0 1 {name=l60 lab=DG}
+C {lab_pin.sym} 1180 300 0 0 {name=l61 lab=VSS}
+T {About 22 kohm into CDR and the MDS gate, so the dummy load ramps on and off over about 50 ns} 1260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 450 0 0 {name=CDR model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 420 0 1 {name=l62 lab=DG}
+C {lab_pin.sym} 1200 480 0 1 {name=l63 lab=VSS}

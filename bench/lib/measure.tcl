@@ -6,7 +6,7 @@ namespace eval measure {
 }
 
 # Read a table written by ngspice wrdata with wr_singlescale and wr_vecnames
-proc measure::read_table {path} {
+proc measure::read_table {path {scale time}} {
     if {![file exists $path]} {
         error "measure: no table $path"
     }
@@ -19,8 +19,8 @@ proc measure::read_table {path} {
         error "measure: $path holds fewer than two rows"
     }
     set names [string tolower [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "measure: $path has no header beginning with time"
+    if {[lindex $names 0] ne $scale} {
+        error "measure: $path has no header beginning with $scale"
     }
     set width [llength $names]
     foreach name $names {
@@ -43,11 +43,11 @@ proc measure::read_table {path} {
 
     # Refuse a scale that runs backwards, which a garbled file gives
     set previous -Inf
-    foreach time $column(time) {
-        if {$time < $previous} {
-            error "measure: $path time runs backwards at $time"
+    foreach point $column($scale) {
+        if {$point < $previous} {
+            error "measure: $path $scale runs backwards at $point"
         }
-        set previous $time
+        set previous $point
     }
 
     set table [dict create]
@@ -149,6 +149,40 @@ proc measure::dft {times values frequency t0 cycles} {
     set amplitude [expr {hypot($in_phase, $quadrature)}]
     set phase [expr {atan2(-$quadrature, $in_phase) * 180.0 / $pi}]
     return [list $amplitude $phase]
+}
+
+proc measure::offset_time {center t} {
+    return [expr {$t - $center}]
+}
+
+# As dft, fitted together with a straight line over the window
+# A slow settling tail would otherwise leak into the lowest tones. The line and
+# the tone are not orthogonal, so the three coefficients are solved together.
+proc measure::dft_detrended {times values frequency t0 cycles} {
+    variable pi
+    if {$frequency <= 0 || $cycles < 1 || $cycles != int($cycles)} {
+        error "measure: dft needs a positive frequency and a whole number of cycles"
+    }
+    set t1 [expr {$t0 + $cycles / double($frequency)}]
+    set center [expr {0.5 * ($t0 + $t1)}]
+    set span [expr {$t1 - $t0}]
+    set omega [expr {2.0 * $pi * $frequency}]
+
+    # Project the data on the ramp, cosine and sine
+    set p_ramp [integrate $times $values $t0 $t1 [list measure::offset_time $center]]
+    set p_cos [integrate $times $values $t0 $t1 [list measure::cosine $omega]]
+    set p_sin [integrate $times $values $t0 $t1 [list measure::sine $omega]]
+
+    # Solve with the exact cross terms of whole periods
+    set ramp_sine [expr {-$span * (($cycles % 2) ? -1.0 : 1.0) / $omega}]
+    set g_cos [expr {-sin($omega * $center) * $ramp_sine}]
+    set g_sin [expr {cos($omega * $center) * $ramp_sine}]
+    set half [expr {$span / 2.0}]
+    set slope [expr {($p_ramp - ($g_cos * $p_cos + $g_sin * $p_sin) / $half)
+                     / ($span ** 3 / 12.0 - ($g_cos ** 2 + $g_sin ** 2) / $half)}]
+    set in_phase [expr {($p_cos - $g_cos * $slope) / $half}]
+    set quadrature [expr {($p_sin - $g_sin * $slope) / $half}]
+    return [list [expr {hypot($in_phase, $quadrature)}] [expr {atan2(-$quadrature, $in_phase) * 180.0 / $pi}]]
 }
 
 # Wrap an angle into (-180, 180]
@@ -265,15 +299,15 @@ proc measure::dbm {amplitude resistance} {
 }
 
 # Loop gain T = -return/forward at each tone, as {frequency magnitude phase}
-proc measure::loop_gain {times forward return frequencies t0 span} {
+proc measure::loop_gain {times forward return frequencies t0 span {transform dft}} {
     set rows {}
     foreach frequency $frequencies {
         set cycles [expr {round($span * $frequency)}]
         if {abs($cycles - $span * $frequency) > 1e-6} {
             error "measure: the window holds no whole number of cycles of $frequency Hz"
         }
-        lassign [dft $times $forward $frequency $t0 $cycles] forward_amplitude forward_phase
-        lassign [dft $times $return $frequency $t0 $cycles] return_amplitude return_phase
+        lassign [measure::$transform $times $forward $frequency $t0 $cycles] forward_amplitude forward_phase
+        lassign [measure::$transform $times $return $frequency $t0 $cycles] return_amplitude return_phase
         if {$forward_amplitude == 0.0} {
             error "measure: no injected tone at $frequency Hz"
         }
@@ -342,4 +376,217 @@ proc measure::settle_time {times values start fraction} {
         }
     }
     return [expr {$last_out - $start}]
+}
+
+# Whole periods of every frequency in a window, as a list of cycle counts
+proc measure::whole_cycles {span frequencies} {
+    if {$span <= 0.0 || [llength $frequencies] == 0} {
+        error "measure: whole cycles need a window and at least one frequency"
+    }
+    set counts {}
+    foreach frequency $frequencies {
+        if {![string is double -strict $frequency] || $frequency <= 0.0} {
+            error "measure: '$frequency' is not a positive frequency"
+        }
+        set cycles [expr {$span * $frequency}]
+        set whole [expr {round($cycles)}]
+        if {$whole < 1 || abs($cycles - $whole) > 1e-6 * max(1.0, $cycles)} {
+            error "measure: a window of $span s holds $cycles periods of $frequency Hz, not a whole number"
+        }
+        lappend counts $whole
+    }
+    return $counts
+}
+
+# Phase margin that refuses a loop gain it cannot trust
+# The magnitude must cross unity exactly once and fall at every tone from the
+# last one above 2 to the first one below 0.5, and the margin must lie in 0 to 180 degrees.
+proc measure::trusted_margin {rows} {
+    if {[llength $rows] < 2} {
+        error "measure: phase margin needs two or more tones"
+    }
+    set magnitudes {}
+    foreach row $rows {
+        lassign $row frequency magnitude phase
+        if {![string is double -strict $magnitude] || ![string is double -strict $phase] || $magnitude <= 0.0} {
+            error "measure: loop gain at $frequency Hz is '$magnitude' '$phase'"
+        }
+        lappend magnitudes $magnitude
+    }
+
+    # Count the unity crossings
+    set crossings {}
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        set above [expr {[lindex $magnitudes [expr {$i - 1}]] >= 1.0}]
+        if {$above != ([lindex $magnitudes $i] >= 1.0)} {
+            lappend crossings $i
+        }
+    }
+    if {[llength $crossings] != 1} {
+        error "measure: the loop gain crosses unity [llength $crossings] times, so it is not a loop gain to trust"
+    }
+
+    # Check the fall through the crossing
+    set first 0
+    set last [expr {[llength $magnitudes] - 1}]
+    for {set i 0} {$i < [llength $magnitudes]} {incr i} {
+        if {[lindex $magnitudes $i] >= 2.0} {
+            set first $i
+        }
+    }
+    for {set i $last} {$i >= 0} {incr i -1} {
+        if {[lindex $magnitudes $i] <= 0.5} {
+            set last $i
+        }
+    }
+    set low [expr {min($first, [lindex $crossings 0] - 1)}]
+    set high [expr {max($last, [lindex $crossings 0])}]
+    for {set i [expr {$low + 1}]} {$i <= $high} {incr i} {
+        if {[lindex $magnitudes $i] >= [lindex $magnitudes [expr {$i - 1}]]} {
+            error "measure: the loop gain rises from [lindex $rows [expr {$i - 1}] 0] to [lindex $rows $i 0] Hz near the crossing"
+        }
+    }
+
+    lassign [phase_margin $rows] crossing margin
+    if {$margin < 0.0 || $margin > 180.0} {
+        error "measure: a phase margin of $margin degrees is impossible for a loop that settles"
+    }
+    return [list $crossing $margin]
+}
+
+# Closed-loop -3 dB frequency against a known DC gain from {frequency gain} rows
+# The first tone must lie within the given fraction of the DC gain, or the response is not trusted.
+proc measure::closed_loop_bandwidth {rows dc_gain fraction} {
+    if {[llength $rows] < 2} {
+        error "measure: bandwidth needs two or more tones"
+    }
+    if {$dc_gain <= 0.0} {
+        error "measure: the DC gain must be positive"
+    }
+    foreach row $rows {
+        if {![string is double -strict [lindex $row 1]] || [lindex $row 1] < 0.0} {
+            error "measure: closed-loop gain at [lindex $row 0] Hz is '[lindex $row 1]'"
+        }
+    }
+    set first [lindex $rows 0 1]
+    if {abs($first - $dc_gain) > $fraction * $dc_gain} {
+        error "measure: closed-loop gain $first at [lindex $rows 0 0] Hz is far from its DC value $dc_gain"
+    }
+    set limit [expr {$dc_gain / sqrt(2.0)}]
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        lassign [lindex $rows [expr {$i - 1}]] fa ga
+        lassign [lindex $rows $i] fb gb
+        if {$ga >= $limit && $gb < $limit} {
+            set share [expr {log($ga / $limit) / log($ga / $gb)}]
+            return [list [expr {exp(log($fa) + $share * (log($fb) - log($fa)))}] crossed]
+        }
+    }
+    if {$first < $limit} {
+        return [list [lindex $rows 0 0] below]
+    }
+    return [list [lindex $rows end 0] above]
+}
+
+# Return ratio -y/x of two complex values, as magnitude and phase in degrees
+proc measure::return_ratio {x_real x_imag y_real y_imag} {
+    variable pi
+    set norm [expr {$x_real ** 2 + $x_imag ** 2}]
+    if {$norm == 0.0} {
+        error "measure: no signal at the forward side"
+    }
+    set real [expr {-($y_real * $x_real + $y_imag * $x_imag) / $norm}]
+    set imag [expr {-($y_imag * $x_real - $y_real * $x_imag) / $norm + 0.0}]
+    return [list [expr {hypot($real, $imag)}] [expr {atan2($imag, $real) * 180.0 / $pi}]]
+}
+
+# Loop gain from the voltage and current return ratios, after Middlebrook
+proc measure::double_injection {voltage current} {
+    variable pi
+    lassign $voltage vm vp
+    lassign $current im ip
+    set vr [expr {$vm * cos($vp * $pi / 180.0)}]
+    set vi [expr {$vm * sin($vp * $pi / 180.0)}]
+    set ir [expr {$im * cos($ip * $pi / 180.0)}]
+    set ii [expr {$im * sin($ip * $pi / 180.0)}]
+    set num_r [expr {$vr * $ir - $vi * $ii - 1.0}]
+    set num_i [expr {$vr * $ii + $vi * $ir}]
+    set den_r [expr {$vr + $ir + 2.0}]
+    set den_i [expr {$vi + $ii}]
+    set norm [expr {$den_r ** 2 + $den_i ** 2}]
+    if {$norm == 0.0} {
+        error "measure: the two return ratios cancel"
+    }
+    set real [expr {($num_r * $den_r + $num_i * $den_i) / $norm}]
+    set imag [expr {($num_i * $den_r - $num_r * $den_i) / $norm}]
+    return [list [expr {hypot($real, $imag)}] [expr {atan2($imag, $real) * 180.0 / $pi}]]
+}
+
+# Differences in dB and degrees between two sets of {frequency magnitude phase} rows,
+# tone by tone, with the worst of each
+proc measure::agreement {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "measure: agreement needs two equal, non-empty sets of tones"
+    }
+    set rows {}
+    set worst_db 0.0
+    set worst_deg 0.0
+    foreach a $first b $second {
+        lassign $a fa ma pa
+        lassign $b fb mb pb
+        if {abs($fa - $fb) > 1e-6 * $fa} {
+            error "measure: tone $fa Hz is compared with $fb Hz"
+        }
+        if {$ma <= 0.0 || $mb <= 0.0} {
+            error "measure: no loop gain at $fa Hz"
+        }
+        set db [expr {20.0 * log10($ma / $mb)}]
+        set deg [wrap [expr {$pa - $pb}]]
+        lappend rows [list $fa $db $deg]
+        set worst_db [expr {max($worst_db, abs($db))}]
+        set worst_deg [expr {max($worst_deg, abs($deg))}]
+    }
+    return [list $rows $worst_db $worst_deg]
+}
+
+# Worst excursion of a waveform outside a band, over {t0 t1 low high} segments
+# A segment with low equal to high reads the plain distance from that target.
+proc measure::band_excursion {times values segments} {
+    if {[llength $segments] == 0} {
+        error "measure: no segments to check"
+    }
+    set worst -Inf
+    set worst_time {}
+    foreach segment $segments {
+        if {[llength $segment] != 4} {
+            error "measure: segment '$segment' is not {t0 t1 low high}"
+        }
+        foreach number $segment {
+            if {![string is double -strict $number]} {
+                error "measure: segment '$segment' holds '$number', not a number"
+            }
+        }
+        lassign $segment t0 t1 low high
+        if {$high < $low} {
+            error "measure: segment '$segment' has its band upside down"
+        }
+        check_window $times $t0 $t1
+        set count 0
+        for {set i [first_after $times $t0]} {$i < [llength $times]} {incr i} {
+            set time [lindex $times $i]
+            if {$time > $t1} {
+                break
+            }
+            set value [lindex $values $i]
+            set excursion [expr {max($low - $value, $value - $high)}]
+            if {$excursion > $worst} {
+                set worst $excursion
+                set worst_time $time
+            }
+            incr count
+        }
+        if {$count == 0} {
+            error "measure: no sample between $t0 and $t1"
+        }
+    }
+    return [list [expr {max($worst, 0.0)}] $worst_time]
 }
