@@ -3,15 +3,16 @@
 .include fixture.spice
 
 .param order=0
-.param rf_amp=0 t_rf=0 t_en=3.2u t_stop=5.7u
+.param rf_amp=0 t_rf=0 t_en=3.6u t_stop=6.1u env_dc=0.8
 .csparam order={order}
 .csparam t_en={t_en}
 .csparam t_stop={t_stop}
+.csparam env_cs={env_dc}
 .csparam vdd_cs={vdd}
 .csparam vdd33_cs={vdd33}
 
 * full envelope throughout, enable after the supplies are up
-venv env_s 0 0.8
+venv env_s 0 {env_dc}
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 0
 vsel sel_s 0 0
@@ -55,11 +56,26 @@ alter @vdrv[pwl] = ramp18
 alter @vdd33[pwl] = ramp33
 alter @vpa33[pwl] = ramp_pa
 
+* hold the clock until 0.25 us before enable, so VLOG is seen idle and clocked
+let clock_start = t_en - 0.25e-6
+let clock = vector(7)
+let clock[0] = 0
+let clock[1] = vdd_cs
+let clock[2] = clock_start
+let clock[3] = 0.2e-9
+let clock[4] = 0.2e-9
+let clock[5] = 15.425e-9
+let clock[6] = 31.25e-9
+alter @vclk[pulse] = clock
+
 tran 1n $&t_stop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xpa.vg) v(xpa.vdde)
+wrdata startup.txt v(xpa.vg) v(xpa.vdde) v(xpa.vlog)
 echo "enable $&t_en" > windows.txt
+echo "idle 3.05e-6" >> windows.txt
+echo "clocked $&clock_start" >> windows.txt
+echo "envelope $&env_cs" >> windows.txt
 
 * worst device voltage through the whole power-up
 shell tclsh $ROOT/bench/lib/stress.tcl run.sp stress.ctl stress.map

@@ -2,15 +2,16 @@
 .include ../spice/arbrix_pa.spice
 .include fixture.spice
 
-.param rf_amp=0 t_rf=0 t_en=20n t_stop=1.92u
+.param rf_amp=0 t_rf=0 t_en=20n t_stop=3.46u
 .csparam t_stop={t_stop}
 
 * test mode from the start, so the drive is never enabled
-venv env_s 0 pwl(0 0.08 1.02u 0.08 1.022u 0.4 1.47u 0.4 1.472u 0.8)
+* each level is read from VDDE, then from the gate, 0.45 us after SEL changes
+venv env_s 0 pwl(0 0.08 1.5u 0.08 1.502u 0.4 2.5u 0.4 2.502u 0.8)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 {vdd}
-vsel sel_s 0 pwl(0 0 0.82u 0 0.8202u {vdd} 1.02u {vdd} 1.0202u 0 1.27u 0 1.2702u {vdd}
-+ 1.47u {vdd} 1.4702u 0 1.72u 0 1.7202u {vdd})
+vsel sel_s 0 pwl(0 0 1.0u 0 1.0002u {vdd} 1.5u {vdd} 1.5002u 0 2.0u 0 2.0002u {vdd}
++ 2.5u {vdd} 2.5002u 0 3.0u 0 3.0002u {vdd})
 
 .control
 save v(atb) v(xpa.vg) v(env)
@@ -19,12 +20,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata testbus.txt v(atb) v(xpa.vg) v(env)
 
-* readings: name, start of a 10 ns average, forced envelope (0 for the gate)
-echo "vdde_10 0.80e-6" > windows.txt
-echo "vg_10 1.00e-6" >> windows.txt
-echo "vdde_50 1.25e-6" >> windows.txt
-echo "vg_50 1.45e-6" >> windows.txt
-echo "vdde_100 1.70e-6" >> windows.txt
-echo "vg_100 1.90e-6" >> windows.txt
+* readings: name and start of a 10 ns average
+echo "vdde_10 0.95e-6" > windows.txt
+echo "vg_10 1.45e-6" >> windows.txt
+echo "vdde_50 1.95e-6" >> windows.txt
+echo "vg_50 2.45e-6" >> windows.txt
+echo "vdde_100 2.95e-6" >> windows.txt
+echo "vg_100 3.45e-6" >> windows.txt
 .endc
 .end

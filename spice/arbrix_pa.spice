@@ -7,9 +7,12 @@
 
 .subckt arbrix_pa rfin rfout env ibias en test sel clk rst_n atb vpa33 vdd33 vdrv vdd18 vss
 
+* logic rail and pin receivers
+xrail en test sel clk rst_n en_l test_l sel_l clk_l rst_n_l vlog vdd18 vdd33 vss lograil
+
 * sequencer and level shifters
-xctrl en test sel clk rst_n carrier en_bias en_mod_l en_ctrl_l en_drv drive dummy_l atb_vdde_l
-+ atb_vg_l ready vdd18 vss ctrl
+xctrl en_l test_l sel_l clk_l rst_n_l carrier en_bias en_mod_l en_ctrl_l en_drv drive dummy_l atb_vdde_l
++ atb_vg_l ready vlog vss ctrl
 xshift en_mod_l en_ctrl_l dummy_l atb_vdde_l atb_vg_l en_mod en_ctrl dummy atb_vdde atb_vg
 + vdd18 vdd33 vss lvlshift
 
@@ -17,7 +20,7 @@ xshift en_mod_l en_ctrl_l dummy_l atb_vdde_l atb_vg_l en_mod en_ctrl dummy atb_v
 xbias ibias en_bias ib_amp ib_ctrl ib_drv ib_det vdd18 vss bias
 
 * carrier detector, holds the dummy load and the switch-gate clamp without drive
-xdet rfin en_bias ib_det carrier vdd18 vss cardet
+xdet rfin en_bias ib_det carrier vdd18 vss vlog cardet
 
 * envelope path
 xenv env vdde en_mod dummy ib_amp vdd33 vpa33 vss envmod

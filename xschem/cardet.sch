@@ -10,6 +10,7 @@ C {ipin.sym} -200 -310 0 0 {name=p3 lab=IB}
 C {opin.sym} -200 -280 0 0 {name=p4 lab=CARRIER}
 C {iopin.sym} -200 -250 0 0 {name=p5 lab=VDD18}
 C {iopin.sym} -200 -220 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -200 -190 0 0 {name=p7 lab=VLOG}
 T {Carrier detector} -200 -480 0 0 0.4 0.4 {}
 T {Reference and replica} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M1 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -106,11 +107,11 @@ C {lab_pin.sym} 1720 1080 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 1050 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {Skewed so Y rises as soon as X falls} 1640 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1050 0 0 {name=M20 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2220 1020 0 1 {name=l59 sig_type=std_logic lab=VDD18}
+C {lab_pin.sym} 2220 1020 0 1 {name=l59 sig_type=std_logic lab=VLOG}
 C {lab_pin.sym} 2180 1050 0 0 {name=l60 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2220 1080 0 1 {name=l61 sig_type=std_logic lab=CARRIER}
-C {lab_pin.sym} 2220 1050 0 1 {name=l62 sig_type=std_logic lab=VDD18}
-T {Drives one buf_1 and 10 fF of wire} 2140 1100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 1050 0 1 {name=l62 sig_type=std_logic lab=VLOG}
+T {On VLOG, so the logic input never sees VDD18} 2140 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 1050 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2720 1020 0 1 {name=l63 sig_type=std_logic lab=CARRIER}
 C {lab_pin.sym} 2680 1050 0 0 {name=l64 sig_type=std_logic lab=Y}
