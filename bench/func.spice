@@ -3,7 +3,7 @@
 .include fixture.spice
 
 .param rf_amp=0.6325 t_en=20n t_rf=600n
-.param t_tenth={t_rf+35n} t_full={t_rf+92n} t_zero={t_rf+150n} t_stop={t_rf+159n}
+.param t_tenth={t_rf+110n} t_full={t_rf+170n} t_zero={t_rf+278n} t_stop={t_rf+287n}
 .csparam t_full={t_full}
 .csparam t_rf={t_rf}
 .csparam t_stop={t_stop}
@@ -11,9 +11,11 @@
 .csparam t_zero={t_zero}
 
 * 10% from the start, then full envelope, then none
-* The supply already sits at 10% when the carrier starts, so that level needs the least time.
+* The stage load pulls VDDE low when the carrier starts, and the loop needs about 100 ns to
+* bring it back, so the 10% window sits at the end of its level.
 * The error amplifier leaves saturation slowly, so the envelope never starts from zero.
-venv env_s 0 pwl(0 0.08 {t_rf+45n} 0.08 {t_rf+47n} 0.8 {t_rf+102n} 0.8 {t_rf+104n} 0)
+* VDDE falls slowly once the envelope is off, so the zero window waits almost 100 ns for it.
+venv env_s 0 pwl(0 0.08 {t_rf+120n} 0.08 {t_rf+122n} 0.8 {t_rf+180n} 0.8 {t_rf+182n} 0)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 0
 vsel sel_s 0 0

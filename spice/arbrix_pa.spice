@@ -23,8 +23,8 @@ xdet rfin en_bias ib_det carrier vdd18 vss cardet
 xenv env vdde en_mod dummy ib_amp vdd33 vpa33 vss envmod
 
 * RF path
-xdrv rfin gsw en_drv drive ib_drv vdrv vss gin drvnet
-xcore drain gsw vdde vg en_ctrl ib_ctrl vdd33 vss ce_core
+xdrv rfin gsw gswb en_drv drive ib_drv vdrv vss gin drvnet
+xcore drain gsw gswb vdde vg en_ctrl ib_ctrl vdd33 vss ce_core
 xout drain vdde rfout vss outnet
 
 * test bus
@@ -32,6 +32,7 @@ xbus vdde vg atb atb_vdde atb_vg vdd33 vss testbus
 
 * estimated wire loads between blocks
 cw_gsw gsw vss 30f
+cw_gswb gswb vss 30f
 cw_drain drain vss 40f
 cw_vg vg vss 20f
 cw_atb atb vss 50f

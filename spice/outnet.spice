@@ -16,4 +16,11 @@ xbypass2 VDDE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xbypass3 VDDE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xbypass4 VDDE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+* f0 trap on the stage supply
+* The feed coil returns the carrier into VDDE. A 0.25 nH coil keeps the trap's own R near 0.4 ohm,
+* so with about 17 pF it shunts the fundamental well under the bypass reactance over the MIM corners.
+xtrapl VDDE trap coil l=0.25n
+xtrapc1 trap VSS sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+xtrapc2 trap VSS sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+
 .ends outnet

@@ -7,6 +7,7 @@ E {}
 T {Cascode class-E core} 40 -80 0 0 0.4 0.4 {}
 C {iopin.sym} 40 0 0 0 {name=p1 lab=DRAIN}
 C {ipin.sym} 40 30 0 0 {name=p2 lab=GSW}
+C {ipin.sym} 40 240 0 0 {name=p9 lab=GSWB}
 C {iopin.sym} 40 60 0 0 {name=p3 lab=VDDE}
 C {opin.sym} 40 90 0 0 {name=p4 lab=VG}
 C {ipin.sym} 40 120 0 0 {name=p5 lab=EN_CTRL}
@@ -19,28 +20,28 @@ C {lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=GSW}
 C {lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {switch, about 1 ohm at full gate drive} 240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 100 0 0 {name=M2A L=0.5 W=1000 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 100 0 0 {name=M2A L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 680 70 0 1 {name=l5 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 640 100 0 0 {name=l6 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 680 130 0 1 {name=l7 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 680 100 0 1 {name=l8 sig_type=std_logic lab=SW}
-T {cascode half, the model bins stop at 1 mm} 600 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 100 0 0 {name=M2B L=0.5 W=1000 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cascode quarter, the model bins stop at 1 mm} 600 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 100 0 0 {name=M2B L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1040 70 0 1 {name=l9 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 1000 100 0 0 {name=l10 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1040 130 0 1 {name=l11 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1040 100 0 1 {name=l12 sig_type=std_logic lab=SW}
-T {cascode half, 2 mm in all} 960 150 0 0 0.2 0.2 {}
-C {capa.sym} 1380 100 0 0 {name=C20 m=1 value=0.72p footprint=1206 device="ceramic capacitor"}
+T {cascode quarter} 960 150 0 0 0.2 0.2 {}
+C {capa.sym} 1380 100 0 0 {name=C20 m=1 value=1.26p footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1380 70 0 1 {name=l13 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1380 130 0 1 {name=l14 sig_type=std_logic lab=VDD33}
-T {M2 p-well to DNW, 3200 um2 at 1.6 to 3.3 V reverse} 1320 150 0 0 0.2 0.2 {}
+T {M2 p-well to DNW, 5600 um2 at 1.6 to 3.3 V reverse} 1320 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=MR1 L=0.5 W=200 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 1 {name=l15 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1720 100 0 0 {name=l16 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1760 130 0 1 {name=l17 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 1760 100 0 1 {name=l18 sig_type=std_logic lab=VDDE}
-T {replica on VDDE, 1/10 of M2} 1680 150 0 0 0.2 0.2 {}
+T {replica on VDDE, 200 uA in 200 um} 1680 150 0 0 0.2 0.2 {}
 C {capa.sym} 2100 100 0 0 {name=C21 m=1 value=0.09p footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2100 70 0 1 {name=l19 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 2100 130 0 1 {name=l20 sig_type=std_logic lab=VDD33}
@@ -150,7 +151,7 @@ C {capa.sym} 1380 980 0 0 {name=C10 m=1 value=40f footprint=1206 device="ceramic
 C {lab_pin.sym} 1380 950 0 1 {name=l91 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1380 1010 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1320 1030 0 0 0.2 0.2 {}
-C {capa.sym} 1740 980 0 0 {name=C11 m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1740 980 0 0 {name=C11 m=1 value=80f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1740 950 0 1 {name=l93 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 1740 1010 0 1 {name=l94 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1680 1030 0 0 0.2 0.2 {}
@@ -162,3 +163,23 @@ C {capa.sym} 300 1200 0 0 {name=C13 m=1 value=20f footprint=1206 device="ceramic
 C {lab_pin.sym} 300 1170 0 1 {name=l97 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 300 1230 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {estimated wire load} 240 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=C5 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 660 1170 0 1 {name=l101 sig_type=std_logic lab=GSWB}
+C {lab_pin.sym} 660 1230 0 1 {name=l102 sig_type=std_logic lab=SW}
+T {CN, cancels the gate-drain charge of M1 from the antiphase drive} 600 1250 0 0 0.2 0.2 {}
+C {capa.sym} 1020 1200 0 0 {name=C14 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1020 1170 0 1 {name=l103 sig_type=std_logic lab=GSWB}
+C {lab_pin.sym} 1020 1230 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {estimated wire load} 960 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 1200 0 0 {name=M2C L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 1 {name=l121 sig_type=std_logic lab=DRAIN}
+C {lab_pin.sym} 1360 1200 0 0 {name=l122 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1400 1230 0 1 {name=l123 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1400 1200 0 1 {name=l124 sig_type=std_logic lab=SW}
+T {cascode quarter} 1320 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 1200 0 0 {name=M2D L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 1170 0 1 {name=l125 sig_type=std_logic lab=DRAIN}
+C {lab_pin.sym} 1720 1200 0 0 {name=l126 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1760 1230 0 1 {name=l127 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1760 1200 0 1 {name=l128 sig_type=std_logic lab=SW}
+T {cascode quarter, 3.5 mm in all, wide enough that the drain phase holds from 10% to full envelope} 1680 1250 0 0 0.2 0.2 {}

@@ -7,6 +7,7 @@ E {}
 T {Class-F driver} 40 -80 0 0 0.4 0.4 {}
 C {ipin.sym} 40 0 0 0 {name=p1 lab=RFIN}
 C {opin.sym} 40 30 0 0 {name=p2 lab=GSW}
+C {opin.sym} 40 330 0 0 {name=p12 lab=GSWB}
 C {ipin.sym} 40 60 0 0 {name=p3 lab=EN_DRV}
 C {ipin.sym} 40 300 0 0 {name=p11 lab=DRIVE}
 C {iopin.sym} 40 90 0 0 {name=p4 lab=IB_DRV}
@@ -16,6 +17,7 @@ C {iopin.sym} 40 180 0 0 {name=p7 lab=GIN}
 C {iopin.sym} 40 210 0 0 {name=p8 lab=VBG}
 C {iopin.sym} 40 240 0 0 {name=p9 lab=TMID}
 C {iopin.sym} 40 270 0 0 {name=p10 lab=DDRV}
+C {iopin.sym} 40 360 0 0 {name=p13 lab=VBSW}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=l1 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 300 130 0 1 {name=l2 sig_type=std_logic lab=GIN}
@@ -65,10 +67,6 @@ T {supply decoupling} 1680 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 320 0 0 {name=C7 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 290 0 1 {name=l31 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 2100 350 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 540 0 0 {name=C8 W=21.64 L=21.64 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 300 510 0 1 {name=l33 sig_type=std_logic lab=DDRV}
-C {lab_pin.sym} 300 570 0 1 {name=l34 sig_type=std_logic lab=GSW}
-T {halves the drain swing against the switch gate C} 240 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 660 540 0 0 {name=R1 W=1 L=27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 660 510 0 1 {name=l35 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 660 570 0 1 {name=l36 sig_type=std_logic lab=VBSW}
@@ -81,36 +79,6 @@ T {switch gate mid level, 0.53 x VDRV, settles in 20 ns} 960 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 540 0 0 {name=C9 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1380 510 0 1 {name=l41 sig_type=std_logic lab=VBSW}
 C {lab_pin.sym} 1380 570 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1740 540 0 0 {name=R3 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1740 510 0 1 {name=l43 sig_type=std_logic lab=VBSW}
-C {lab_pin.sym} 1740 570 0 1 {name=l44 sig_type=std_logic lab=GSW}
-C {lab_pin.sym} 1720 540 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 540 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 510 0 1 {name=l46 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 2080 540 0 0 {name=l47 sig_type=std_logic lab=EN_DRV}
-C {lab_pin.sym} 2120 570 0 1 {name=l48 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2120 540 0 1 {name=l49 sig_type=std_logic lab=VDRV}
-C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 730 0 1 {name=l50 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 280 760 0 0 {name=l51 sig_type=std_logic lab=EN_DRV}
-C {lab_pin.sym} 320 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 760 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 660 760 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 730 0 1 {name=l54 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 640 760 0 0 {name=l55 sig_type=std_logic lab=EN_DRV}
-C {lab_pin.sym} 680 790 0 1 {name=l56 sig_type=std_logic lab=IB_DRV}
-C {lab_pin.sym} 680 760 0 1 {name=l57 sig_type=std_logic lab=VDRV}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 760 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 730 0 1 {name=l58 sig_type=std_logic lab=VBG}
-C {lab_pin.sym} 1000 760 0 0 {name=l59 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1040 790 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1040 760 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=M9 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 730 0 1 {name=l62 sig_type=std_logic lab=GSW}
-C {lab_pin.sym} 1360 760 0 0 {name=l63 sig_type=std_logic lab=DRVB}
-C {lab_pin.sym} 1400 790 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 760 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {holds the switch gate low until the drive is released, strong enough that the carrier leaves under 0.1 V on it} 1320 810 0 0 0.2 0.2 {}
 C {capa.sym} 1740 760 0 0 {name=C10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1740 730 0 1 {name=l66 sig_type=std_logic lab=DDRV}
 C {lab_pin.sym} 1740 790 0 1 {name=l67 sig_type=std_logic lab=VSS}
@@ -119,14 +87,67 @@ C {capa.sym} 2100 760 0 0 {name=C11 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 2100 730 0 1 {name=l68 sig_type=std_logic lab=GIN}
 C {lab_pin.sym} 2100 790 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {estimated wire load} 2040 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 980 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 950 0 1 {name=l70 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 280 980 0 0 {name=l71 sig_type=std_logic lab=DRIVE}
-C {lab_pin.sym} 320 1010 0 1 {name=l72 sig_type=std_logic lab=DRVB}
-C {lab_pin.sym} 320 980 0 1 {name=l73 sig_type=std_logic lab=VDRV}
-T {drive release inverter, turns the clamp within 1 ns} 240 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 980 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 950 0 1 {name=l74 sig_type=std_logic lab=DRVB}
-C {lab_pin.sym} 640 980 0 0 {name=l75 sig_type=std_logic lab=DRIVE}
-C {lab_pin.sym} 680 1010 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 980 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 760 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 730 0 1 {name=l201 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 280 760 0 0 {name=l202 sig_type=std_logic lab=EN_DRV}
+C {lab_pin.sym} 320 790 0 1 {name=l203 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 320 760 0 1 {name=l204 sig_type=std_logic lab=VDRV}
+T {enable inverter, thick oxide because it sits across VDRV} 240 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 760 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 730 0 1 {name=l205 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 640 760 0 0 {name=l206 sig_type=std_logic lab=EN_DRV}
+C {lab_pin.sym} 680 790 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 760 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {wide enough to trip at a 1.5 V VLOG high} 600 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 760 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1040 730 0 1 {name=l209 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 1000 760 0 0 {name=l210 sig_type=std_logic lab=EN_DRV}
+C {lab_pin.sym} 1040 790 0 1 {name=l211 sig_type=std_logic lab=IB_DRV}
+C {lab_pin.sym} 1040 760 0 1 {name=l212 sig_type=std_logic lab=VDRV}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 760 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1400 730 0 1 {name=l213 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 1360 760 0 0 {name=l214 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1400 790 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 760 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 980 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 950 0 1 {name=l221 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 280 980 0 0 {name=l222 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 320 1010 0 1 {name=l223 sig_type=std_logic lab=DRVB}
+C {lab_pin.sym} 320 980 0 1 {name=l224 sig_type=std_logic lab=VDRV}
+T {sets the clamp within 1 ns when DRIVE falls} 240 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 980 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 950 0 1 {name=l225 sig_type=std_logic lab=DRVR}
+C {lab_pin.sym} 640 980 0 0 {name=l226 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 680 1010 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 980 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1020 980 0 0 {name=R4 W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 950 0 1 {name=l229 sig_type=std_logic lab=DRVB}
+C {lab_pin.sym} 1020 1010 0 1 {name=l230 sig_type=std_logic lab=DRVR}
+C {lab_pin.sym} 1000 980 0 0 {name=l231 sig_type=std_logic lab=VSS}
+T {sets the clamp release with C12} 960 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 980 0 0 {name=C12 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 950 0 1 {name=l232 sig_type=std_logic lab=DRVB}
+C {lab_pin.sym} 1380 1010 0 1 {name=l233 sig_type=std_logic lab=VSS}
+T {release within 1 ns while the dummy load leaves at once; W = L = 31 and R4 at L = 20 give the 50 ns ramp, which needs the dummy load to leave on the same ramp} 1320 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 980 0 0 {name=M9 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 950 0 1 {name=l234 sig_type=std_logic lab=GSW}
+C {lab_pin.sym} 1720 980 0 0 {name=l235 sig_type=std_logic lab=DRVB}
+C {lab_pin.sym} 1760 1010 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 980 0 1 {name=l237 sig_type=std_logic lab=VSS}
+T {switch-gate clamp, holds the gate under 0.1 V until the drive is released} 1680 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 980 0 0 {name=M12 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 950 0 1 {name=l238 sig_type=std_logic lab=GSWB}
+C {lab_pin.sym} 2080 980 0 0 {name=l239 sig_type=std_logic lab=DRVB}
+C {lab_pin.sym} 2120 1010 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 980 0 1 {name=l241 sig_type=std_logic lab=VSS}
+T {clamps the antiphase end alike} 2040 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M13 L=0.15 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1200 0 0 {name=l243 sig_type=std_logic lab=GSWB}
+C {lab_pin.sym} 320 1230 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1200 0 1 {name=l245 sig_type=std_logic lab=VSS}
+T {dummy gate, a copy of the switch M1} 240 1250 0 0 0.2 0.2 {}
+C {capa.sym} 660 1200 0 0 {name=C13 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 660 1170 0 1 {name=l246 sig_type=std_logic lab=GSWB}
+C {lab_pin.sym} 660 1230 0 1 {name=l247 sig_type=std_logic lab=VSS}
+T {estimated wire load} 600 1250 0 0 0.2 0.2 {}
