@@ -7,9 +7,11 @@ BUILD    := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim test func clean
+.PHONY: all netlists cosim layout picture crossings test func clean
 
-all: netlists cosim
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -27,6 +29,22 @@ cosim: $(BUILD)/rtl/pa_ctrl.vvp
 $(BUILD)/rtl/pa_ctrl.vvp: rtl/pa_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+layout: $(BUILD)/layout/ce_core.gds
+
+# Draw the core from its schematic netlist with the kit's device generators
+$(BUILD)/layout/ce_core.gds: layout/ce_core.tcl $(BUILD)/xschem/ce_core.spice
+	rm -rf $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ce_core.tcl
+	@test -s $@ || { echo "error: Magic wrote no $@"; exit 1; }
+
+# Picture of the drawn core for the README, committed with this rule
+picture: $(BUILD)/layout/ce_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/ce_core_layout.png
+
+# Shortest benches at the crossings of the specification's ranges, outside CI
+crossings: all
+	tclsh bench/crossings.tcl
 
 test: all
 	tclsh tests/all.tcl

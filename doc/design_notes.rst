@@ -151,3 +151,30 @@ Parameter expressions split the stress netlist reader
    The kit symbols write junction areas as quoted expressions with spaces, which the first reader of
    ``bench/lib/stress.tcl`` took as nodes. Quoted and braced expressions are now removed before the
    nodes are counted.
+
+Layout of the core
+------------------
+
+The capacitor generator stops at 30 um
+   The kit's MIM generator clamps the width and length of one capacitor at 30 um, so a 56 um
+   square from the schematic was drawn as a 30 um square and would not have matched. The gate
+   bypass is now drawn, and written in the schematic, as repeated 30 um by 30 um capacitors.
+
+The layout's top cell was named after its path
+   Magic's ``save`` with a full path names the cell after the path, and the GDS then had no cell
+   ``ce_core``. The script now changes into the output folder and saves by the cell's name.
+
+Vias on the generator's contact strips
+   The generator's source and drain strips on metal1 are 0.23 um wide, narrower than a via1 with
+   its enclosure, and the first drawing broke the via enclosure rules 2,800 times. The vias now run
+   along each strip, with both metals grown only along the strip, where the neighbours leave room.
+
+A replica on the substrate shorted VDDE to ground
+   The first extraction matched nothing, because the replica's body is its source on VDDE and the
+   device sat on the substrate, which is VSS. Each transistor whose body is not VSS now sits in a
+   deep n-well of its own, grouped with those that share its body, with an n-well ring on VDD33.
+
+The well tap crossed a drain bus
+   The tap of the first deep n-well joined its trunk at half the well's height, on the same
+   metal2 level as the cascode's drain bus, and LVS found DRAIN shorted to VDD33. The tap now
+   leaves from the ring's upper side, above every device branch.

@@ -50,4 +50,23 @@ test swing-garbled {a value that is not a number fails} -body {
     run::swing $table v(x) [expr {2.0 / $::run::carrier}]
 } -returnCodes error -match glob -result {measure: 'nan-ish' is not a number}
 
+test peak-carrier {the peak of an offset carrier is offset plus amplitude} -body {
+    set table [carrier_table 0.5 1.6 0.0 30]
+    format %.3f [run::peak $table v(x) [expr {2.0 / $::run::carrier}]]
+} -result 2.100
+
+test peak-window {a larger value outside the window does not count} -body {
+    set table [carrier_table 0.0 0.0 -1e6 60]
+    set start [expr {30.0 / $::run::carrier}]
+    expr {abs([run::peak $table v(x) $start] + 30.0 / $::run::carrier * 1e6) < 1e-5}
+} -result 1
+
+test peak-garbled {a value that is not a number fails} -body {
+    set table [carrier_table 0.01 1.6 0.0 30]
+    set values [dict get $table v(x)]
+    lset values 500 {}
+    dict set table v(x) $values
+    run::peak $table v(x) [expr {2.0 / $::run::carrier}]
+} -returnCodes error -match glob -result {run: '' is not a number}
+
 cleanupTests

@@ -83,8 +83,8 @@ proc run::stress_note {folder} {
     puts "note: worst stress on [lrange [stress::label [file join $folder stress.map] [expr {int($index)}]] 1 end]"
 }
 
-# Largest less smallest sample of a column over the carrier window
-proc run::swing {table name start} {
+# Samples of a column over the carrier window
+proc run::samples {table name start} {
     variable carrier
     variable cycles
     set stop [expr {$start + $cycles / $carrier}]
@@ -99,5 +99,22 @@ proc run::swing {table name start} {
     if {[llength $window] < 2 * $cycles} {
         error "run: only [llength $window] samples of $name in the window at $start"
     }
-    return [measure::peak_to_peak $window]
+    return $window
+}
+
+# Largest less smallest sample over the carrier window
+proc run::swing {table name start} {
+    return [measure::peak_to_peak [samples $table $name $start]]
+}
+
+# Largest sample over the carrier window
+proc run::peak {table name start} {
+    set peak -Inf
+    foreach value [samples $table $name $start] {
+        if {![string is double -strict $value]} {
+            error "run: '$value' is not a number"
+        }
+        set peak [expr {max($peak, $value)}]
+    }
+    return $peak
 }
