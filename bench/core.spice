@@ -16,11 +16,19 @@ ictrl ib_ctrl 0 10u
 ven en_s 0 {vdd33}
 ren en_s en_ctrl 1k
 
-* switch-gate drive from the driver supply, with 40 ps edges through the driver's output resistance
-vdrive drive_s 0 pulse(0 {0.95*vdd} 0 40p 40p {0.5/2.44e9-40p} {1/2.44e9})
-rdrive drive_s gsw 5
+* driver stage, a square wave with 40 ps edges into the transformer primary through its output resistance
+vdrv vdrv 0 {vdd}
+vdrive drive_s 0 pulse(0 {0.9*vdd} 0 40p 40p {0.5/2.44e9-40p} {1/2.44e9})
+rdrive drive_s primary 20
+xint vdrv primary gsw vbsw gswb xfmr lp=4n ls=2.5n k=0.7 ks=0.7
 
-xcore drain gsw vdde vg en_ctrl ib_ctrl vdd33 0 ce_core
+* switch-gate bias at the centre tap, and the driver's dummy gate on the antiphase end
+rbias1 vdrv vbsw 27k
+rbias2 vbsw 0 30k
+cbias vbsw 0 2p
+xdummy 0 gswb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=500 nf=50
+
+xcore drain gsw gswb vdde vg en_ctrl ib_ctrl vdd33 0 ce_core
 xout drain vdde rfout 0 outnet
 rload rfout 0 50
 
@@ -31,12 +39,12 @@ rgrid grid 0 1k
 .control
 let starts = t_window
 .include lib/grid.inc
-save v(rfout) v(drain) v(vdde) v(vg) v(xcore.sw)
+save v(rfout) v(drain) v(vdde) v(vg) v(xcore.sw) v(gsw)
 tran 1n $&t_stop
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata core.txt v(rfout) v(drain) v(vdde) v(vg) v(xcore.sw)
+wrdata core.txt v(rfout) v(drain) v(vdde) v(vg) v(xcore.sw) v(gsw)
 echo "full $&t_window" > windows.txt
 .endc
 .end

@@ -10,7 +10,7 @@ set start [run::window [run::windows [file join $folder windows.txt]] full]
 foreach {name node} {VDDE v(vdde) "cascode gate" v(vg)} {
     puts [format "core: %s %.3f V" $name [run::average $table $node $start]]
 }
-foreach {name node} {drain v(drain) "switch node" v(xcore.sw)} {
+foreach {name node} {drain v(drain) "switch node" v(xcore.sw) "switch gate" v(gsw)} {
     puts [format "core: %s peak %.3f V" $name [run::peak $table $node $start]]
 }
 

@@ -32,49 +32,29 @@ C {lab_pin.sym} 1000 100 0 0 {name=l10 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1040 130 0 1 {name=l11 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1040 100 0 1 {name=l12 sig_type=std_logic lab=SW}
 T {cascode quarter} 960 150 0 0 0.2 0.2 {}
-C {capa.sym} 1380 100 0 0 {name=C20 m=1 value=1.26p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1380 70 0 1 {name=l13 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 1380 130 0 1 {name=l14 sig_type=std_logic lab=VDD33}
-T {M2 p-well to DNW, 5600 um2 at 1.6 to 3.3 V reverse} 1320 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=MR1 L=0.5 W=200 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 1 {name=l15 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1720 100 0 0 {name=l16 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1760 130 0 1 {name=l17 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 1760 100 0 1 {name=l18 sig_type=std_logic lab=VDDE}
 T {replica on VDDE, 200 uA in 200 um} 1680 150 0 0 0.2 0.2 {}
-C {capa.sym} 2100 100 0 0 {name=C21 m=1 value=0.09p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 70 0 1 {name=l19 sig_type=std_logic lab=VDDE}
-C {lab_pin.sym} 2100 130 0 1 {name=l20 sig_type=std_logic lab=VDD33}
-T {replica p-well, 420 um2} 2040 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 320 0 0 {name=MR2 L=0.5 W=200 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l21 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 280 320 0 0 {name=l22 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 320 350 0 1 {name=l23 sig_type=std_logic lab=VLIM}
 C {lab_pin.sym} 320 320 0 1 {name=l24 sig_type=std_logic lab=VLIM}
 T {replica on the 1.7 V limit} 240 370 0 0 0.2 0.2 {}
-C {capa.sym} 660 320 0 0 {name=C22 m=1 value=0.09p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 660 290 0 1 {name=l25 sig_type=std_logic lab=VLIM}
-C {lab_pin.sym} 660 350 0 1 {name=l26 sig_type=std_logic lab=VDD33}
-T {replica p-well, 420 um2} 600 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 320 0 0 {name=MD1 L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1040 290 0 1 {name=l27 sig_type=std_logic lab=VLIM}
 C {lab_pin.sym} 1000 320 0 0 {name=l28 sig_type=std_logic lab=VLIM}
 C {lab_pin.sym} 1040 350 0 1 {name=l29 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1040 320 0 1 {name=l30 sig_type=std_logic lab=VMID}
 T {two threshold drops give the 1.7 V limit} 960 370 0 0 0.2 0.2 {}
-C {capa.sym} 1380 320 0 0 {name=C23 m=1 value=0.03p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1380 290 0 1 {name=l31 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 1380 350 0 1 {name=l32 sig_type=std_logic lab=VDD33}
-T {stack p-well, 150 um2} 1320 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 320 0 0 {name=MD2 L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 290 0 1 {name=l33 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1720 320 0 0 {name=l34 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1760 350 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 320 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {capa.sym} 2100 320 0 0 {name=C24 m=1 value=0.13p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 290 0 1 {name=l37 sig_type=std_logic lab=VDD33}
-C {lab_pin.sym} 2100 350 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {DNW tub to substrate, 4600 um2} 2040 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 540 0 0 {name=MP0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 510 0 1 {name=l39 sig_type=std_logic lab=VDD33}
 C {lab_pin.sym} 280 540 0 0 {name=l40 sig_type=std_logic lab=IB_CTRL}
@@ -108,19 +88,6 @@ C {lab_pin.sym} 2080 540 0 0 {name=l60 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2120 570 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 540 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {weak inversion, so it still sinks at VDDE 0.16 V} 2040 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 760 0 0 {name=C1 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 300 730 0 1 {name=l63 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 300 790 0 1 {name=l64 sig_type=std_logic lab=VDDE}
-T {gate bypass, 25 pF in all} 240 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 760 0 0 {name=C2 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 660 730 0 1 {name=l65 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 660 790 0 1 {name=l66 sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 760 0 0 {name=C3 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1020 730 0 1 {name=l67 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1020 790 0 1 {name=l68 sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 760 0 0 {name=C4 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1380 730 0 1 {name=l69 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1380 790 0 1 {name=l70 sig_type=std_logic lab=VDDE}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 760 0 0 {name=MP4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 730 0 1 {name=l71 sig_type=std_logic lab=VDD33}
 C {lab_pin.sym} 1720 760 0 0 {name=l72 sig_type=std_logic lab=EN_CTRL}
@@ -147,30 +114,10 @@ C {lab_pin.sym} 1040 950 0 1 {name=l87 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 1000 980 0 0 {name=l88 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1040 1010 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 980 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {capa.sym} 1380 980 0 0 {name=C10 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1380 950 0 1 {name=l91 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 1380 1010 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1320 1030 0 0 0.2 0.2 {}
-C {capa.sym} 1740 980 0 0 {name=C11 m=1 value=80f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1740 950 0 1 {name=l93 sig_type=std_logic lab=DRAIN}
-C {lab_pin.sym} 1740 1010 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1680 1030 0 0 0.2 0.2 {}
-C {capa.sym} 2100 980 0 0 {name=C12 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 950 0 1 {name=l95 sig_type=std_logic lab=GSW}
-C {lab_pin.sym} 2100 1010 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2040 1030 0 0 0.2 0.2 {}
-C {capa.sym} 300 1200 0 0 {name=C13 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1170 0 1 {name=l97 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 300 1230 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {estimated wire load} 240 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=C5 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 660 1170 0 1 {name=l101 sig_type=std_logic lab=GSWB}
 C {lab_pin.sym} 660 1230 0 1 {name=l102 sig_type=std_logic lab=SW}
 T {CN, cancels the gate-drain charge of M1 from the antiphase drive} 600 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1020 1200 0 0 {name=C14 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1020 1170 0 1 {name=l103 sig_type=std_logic lab=GSWB}
-C {lab_pin.sym} 1020 1230 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {estimated wire load} 960 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 1200 0 0 {name=M2C L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1400 1170 0 1 {name=l121 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 1360 1200 0 0 {name=l122 sig_type=std_logic lab=VG}
@@ -183,3 +130,46 @@ C {lab_pin.sym} 1720 1200 0 0 {name=l126 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1760 1230 0 1 {name=l127 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1760 1200 0 1 {name=l128 sig_type=std_logic lab=SW}
 T {cascode quarter, 3.5 mm in all, wide enough that the drain phase holds from 10% to full envelope} 1680 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1640 0 0 {name=CB1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 1610 0 1 {name=lb1a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 300 1670 0 1 {name=lb1b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1640 0 0 {name=CB2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 660 1610 0 1 {name=lb2a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 660 1670 0 1 {name=lb2b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1640 0 0 {name=CB3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1020 1610 0 1 {name=lb3a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1020 1670 0 1 {name=lb3b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1640 0 0 {name=CB4 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 1610 0 1 {name=lb4a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1380 1670 0 1 {name=lb4b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 1640 0 0 {name=CB5 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1740 1610 0 1 {name=lb5a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1740 1670 0 1 {name=lb5b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1640 0 0 {name=CB6 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 1610 0 1 {name=lb6a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2100 1670 0 1 {name=lb6b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1640 0 0 {name=CB7 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2460 1610 0 1 {name=lb7a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2460 1670 0 1 {name=lb7b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1860 0 0 {name=CB8 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 1830 0 1 {name=lb8a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 300 1890 0 1 {name=lb8b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1860 0 0 {name=CB9 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 660 1830 0 1 {name=lb9a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 660 1890 0 1 {name=lb9b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1860 0 0 {name=CB10 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1020 1830 0 1 {name=lb10a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1020 1890 0 1 {name=lb10b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1860 0 0 {name=CB11 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 1830 0 1 {name=lb11a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1380 1890 0 1 {name=lb11b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 1860 0 0 {name=CB12 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1740 1830 0 1 {name=lb12a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1740 1890 0 1 {name=lb12b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1860 0 0 {name=CB13 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 1830 0 1 {name=lb13a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2100 1890 0 1 {name=lb13b sig_type=std_logic lab=VDDE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1860 0 0 {name=CB14 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2460 1830 0 1 {name=lb14a sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2460 1890 0 1 {name=lb14b sig_type=std_logic lab=VDDE}
+T {gate bypass, 14 units of 30 um (the largest the kit generator draws), 25 pF in all} 240 1910 0 0 0.2 0.2 {}
