@@ -7,11 +7,11 @@ BUILD    := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim layout picture crossings test func envloop_agreement clean
+.PHONY: all netlists cosim layout extract picture crossings test func envloop_agreement clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists cosim layout
+all: netlists cosim layout extract
 
 netlists: $(NETLISTS)
 
@@ -37,6 +37,13 @@ $(BUILD)/layout/ce_core.gds: layout/ce_core.tcl $(BUILD)/xschem/ce_core.spice
 	rm -rf $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ce_core.tcl
 	@test -s $@ || { echo "error: Magic wrote no $@"; exit 1; }
+
+extract: $(BUILD)/extracted/ce_core.merged.spice
+
+# Extract the core after the LVS match, then join its fingers for the testbenches
+$(BUILD)/extracted/ce_core.merged.spice: $(BUILD)/layout/ce_core.gds layout/merge_fingers.tcl
+	signoff extract signoff/ce_core.toml ce_core
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/ce_core.spice $@
 
 # Picture of the drawn core for the README, committed with this rule
 picture: $(BUILD)/layout/ce_core.gds
