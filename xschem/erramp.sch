@@ -95,7 +95,7 @@ C {lab_pin.sym} 2120 170 0 1 {name=l56 lab=TAIL}
 C {lab_pin.sym} 2080 200 0 0 {name=l57 lab=FB}
 C {lab_pin.sym} 2120 230 0 1 {name=l58 lab=F1}
 C {lab_pin.sym} 2120 200 0 1 {name=l59 lab=VDD33}
-T {1600 um2 a device for 0.45 mV offset sigma, n-well on VDD33 so body effect leaves headroom at ENV 0.08 V} 2160 180 0 0 0.2 0.2 {}
+T {1600 um2 a device, so the pair alone adds about 0.45 mV offset sigma. N-well on VDD33 so body effect leaves headroom at ENV 0.08 V} 2160 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=M2 L=4 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l60 lab=TAIL}
 C {lab_pin.sym} -20 400 0 0 {name=l61 lab=ENV}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 620 570 0 1 {name=l100 lab=XC}
 C {lab_pin.sym} 580 600 0 0 {name=l101 lab=N1C}
 C {lab_pin.sym} 620 630 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 620 600 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 600 0 0 {name=MXCP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 1 {name=l104 lab=VDD33}
-C {lab_pin.sym} 880 600 0 0 {name=l105 lab=EN}
-C {lab_pin.sym} 920 630 0 1 {name=l106 lab=XC}
-C {lab_pin.sym} 920 600 0 1 {name=l107 lab=VDD33}
-T {Holds the clamp device on while disabled, so the pull-down is there at once when EN rises} 960 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 600 0 0 {name=MXCS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l104 lab=XC}
+C {lab_pin.sym} 880 600 0 0 {name=l105 lab=ENB}
+C {lab_pin.sym} 920 630 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 920 600 0 1 {name=l107 lab=VSS}
+T {Holds the clamp device off while disabled. The clamp tail then opens the pull-down over about 25 ns, a soft start against overshoot} 960 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CCC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l108 lab=OUT}
 C {lab_pin.sym} 1200 630 0 1 {name=l109 lab=XZC}
