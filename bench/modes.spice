@@ -4,7 +4,7 @@
 
 .param rf_amp=0.6325 t_en=20n t_rf=600n
 .param t_test_on={t_rf+520n} t_test_off={t_rf+670n}
-.param t_gated={t_rf+640n} t_window={t_rf+645n} t_disable={t_rf+820n} t_stop={t_rf+850n}
+.param t_gated={t_rf+640n} t_window={t_rf+645n} t_disable={t_rf+750n} t_stop={t_rf+780n}
 .csparam t_rf={t_rf}
 .csparam t_gated={t_gated}
 .csparam t_window={t_window}

@@ -43,7 +43,7 @@ set schedule [list \
     {390 420} 0.16 0.64 \
     {460 490} 0.64 0.64 \
     {490 520} 0.64 $full \
-    {520 820} $full $full]
+    {520 750} $full $full]
 set segments {}
 foreach {span low high} $schedule {
     lassign $span from to
