@@ -10,16 +10,17 @@
 .csparam rf_amp={rf_amp}
 .csparam vdde_target={1.6*level}
 
-* Envelope at its level with tones for the closed-loop response
+* Envelope at its level with 10 mV tones for the closed-loop response
 * Every tone here and in the probe is an odd multiple of 5 MHz, so no sum or difference
 * of two tones lands on a third, and the 200 ns window holds whole periods of each.
-* The 5 MHz tone is the DC reference and must stay at 10 mV to stand above the settling
-* tail, but its third harmonic lands on the 15 MHz probe tone, so the others are 4 mV.
+* Third-order products still land on other tones. The third harmonic of the 5 MHz tone
+* reads the 15 MHz loop gain about 2 dB high, and smaller tones here only moved the error
+* into the closed-loop readings.
 venv env_s env_1 dc {0.8*level}
 venv_5 env_1 env_2 sin(0 10m 5meg)
-venv_25 env_2 env_3 sin(0 4m 25meg)
-venv_45 env_3 env_4 sin(0 4m 45meg)
-venv_85 env_4 0 sin(0 4m 85meg)
+venv_25 env_2 env_3 sin(0 10m 25meg)
+venv_45 env_3 env_4 sin(0 10m 45meg)
+venv_85 env_4 0 sin(0 10m 85meg)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 {test*vdd}
 vsel sel_s 0 0
