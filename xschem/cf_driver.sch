@@ -30,12 +30,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 100 0 0 {name=C3 W=50 L=50 MF=1 model=cap
 C {lab_pin.sym} 1020 70 0 1 {name=l5 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1020 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {cold end of the gate coil, small enough for the bias to charge in 40 ns} 960 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=66 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 1 {name=l9 sig_type=std_logic lab=DDRV}
 C {lab_pin.sym} 1720 100 0 0 {name=l10 sig_type=std_logic lab=GIN}
 C {lab_pin.sym} 1760 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {driver, thick oxide for the 2 x VDRV drain swing} 1680 150 0 0 0.2 0.2 {}
+T {driver, thick oxide for the 2 x VDRV drain swing, sized so the switch gate peaks under 1.85 V at ff_cold} 1680 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 100 0 0 {name=M2 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 1 {name=l13 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 2080 100 0 0 {name=l14 sig_type=std_logic lab=VBG}
@@ -71,11 +71,7 @@ C {sky130_fd_pr/res_high_po.sym} 660 540 0 0 {name=R1 W=1 L=27 model=res_high_po
 C {lab_pin.sym} 660 510 0 1 {name=l35 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 660 570 0 1 {name=l36 sig_type=std_logic lab=VBSW}
 C {lab_pin.sym} 640 540 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1020 540 0 0 {name=R2 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 510 0 1 {name=l38 sig_type=std_logic lab=VBSW}
-C {lab_pin.sym} 1020 570 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 540 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {switch gate mid level, 0.53 x VDRV, settles in 20 ns} 960 590 0 0 0.2 0.2 {}
+T {switch gate mid level, one thick-oxide threshold, so it rises at the slow corner and falls at the fast one} 960 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 540 0 0 {name=C9 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1380 510 0 1 {name=l41 sig_type=std_logic lab=VBSW}
 C {lab_pin.sym} 1380 570 0 1 {name=l42 sig_type=std_logic lab=VSS}
@@ -151,3 +147,9 @@ C {capa.sym} 660 1200 0 0 {name=C13 m=1 value=30f footprint=1206 device="ceramic
 C {lab_pin.sym} 660 1170 0 1 {name=l246 sig_type=std_logic lab=GSWB}
 C {lab_pin.sym} 660 1230 0 1 {name=l247 sig_type=std_logic lab=VSS}
 T {estimated wire load} 600 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 1420 0 0 {name=M14 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1040 1390 0 1 {name=l301 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1000 1420 0 0 {name=l302 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1040 1450 0 1 {name=l303 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 1420 0 1 {name=l304 sig_type=std_logic lab=VSS}
+T {sets the mid level with R1, about 1.0 V at 100 uA} 960 1470 0 0 0.2 0.2 {}
