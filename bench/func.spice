@@ -3,7 +3,7 @@
 .include fixture.spice
 
 .param rf_amp=0.6325 t_en=20n t_rf=600n
-.param t_tenth={t_rf+110n} t_full={t_rf+170n} t_zero={t_rf+278n} t_stop={t_rf+287n}
+.param t_tenth={t_rf+110n} t_full={t_rf+170n} t_zero={t_rf+318n} t_stop={t_rf+327n}
 .csparam t_full={t_full}
 .csparam t_rf={t_rf}
 .csparam t_stop={t_stop}
@@ -14,7 +14,7 @@
 * The stage load pulls VDDE low when the carrier starts, and the loop needs about 100 ns to
 * bring it back, so the 10% window sits at the end of its level.
 * The error amplifier leaves saturation slowly, so the envelope never starts from zero.
-* VDDE falls slowly once the envelope is off, so the zero window waits almost 100 ns for it.
+* VDDE falls slowly once the envelope is off, so the zero window waits about 140 ns for it.
 venv env_s 0 pwl(0 0.08 {t_rf+120n} 0.08 {t_rf+122n} 0.8 {t_rf+180n} 0.8 {t_rf+182n} 0)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 0

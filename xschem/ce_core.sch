@@ -102,12 +102,12 @@ C {lab_pin.sym} 1760 510 0 1 {name=l55 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 1720 540 0 0 {name=l56 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 1760 570 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 540 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 540 0 0 {name=MN1 L=1 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 540 0 0 {name=MN1 L=1 W=1200 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 510 0 1 {name=l59 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 2080 540 0 0 {name=l60 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 2120 570 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 540 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {weak inversion, so it still sinks at VDDE 0.16 V} 2040 590 0 0 0.2 0.2 {}
+T {weak inversion, so it still sinks at VDDE 0.16 V; three times the replica current, so VDDE falls to about 10 mV with the envelope off} 2040 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 760 0 0 {name=C1 W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 730 0 1 {name=l63 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 300 790 0 1 {name=l64 sig_type=std_logic lab=VDDE}
