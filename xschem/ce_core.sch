@@ -71,10 +71,10 @@ C {lab_pin.sym} 1760 290 0 1 {name=l33 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1720 320 0 0 {name=l34 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1760 350 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 320 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {capa.sym} 2100 320 0 0 {name=C24 m=1 value=0.13p footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2100 320 0 0 {name=C24 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2100 290 0 1 {name=l37 sig_type=std_logic lab=VDD33}
 C {lab_pin.sym} 2100 350 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {DNW tub to substrate, 4600 um2} 2040 370 0 0 0.2 0.2 {}
+T {DNW tub to substrate, about 7000 um2} 2040 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 540 0 0 {name=MP0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 510 0 1 {name=l39 sig_type=std_logic lab=VDD33}
 C {lab_pin.sym} 280 540 0 0 {name=l40 sig_type=std_logic lab=IB_CTRL}

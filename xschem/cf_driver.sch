@@ -55,7 +55,7 @@ C {lab_pin.sym} 680 320 0 1 {name=l24 sig_type=std_logic lab=VDRV}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 320 0 0 {name=C4 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 1 {name=l25 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 1020 350 0 1 {name=l26 sig_type=std_logic lab=TMID}
-T {with its coil and the gate load, open at f0} 960 370 0 0 0.2 0.2 {}
+T {with the transformer primary and the reflected gate load, open at f0} 960 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 320 0 0 {name=C5 W=11.68 L=11.68 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1380 290 0 1 {name=l27 sig_type=std_logic lab=TMID}
 C {lab_pin.sym} 1380 350 0 1 {name=l28 sig_type=std_logic lab=DDRV}
@@ -124,13 +124,13 @@ T {sets the clamp release with C12} 960 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 980 0 0 {name=C12 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1380 950 0 1 {name=l232 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 1380 1010 0 1 {name=l233 sig_type=std_logic lab=VSS}
-T {release within 1 ns while the dummy load leaves at once; W = L = 31 and R4 at L = 20 give the 50 ns ramp, which needs the dummy load to leave on the same ramp} 1320 1030 0 0 0.2 0.2 {}
+T {release in about 1 ns while the dummy load still leaves at once; W = L = 31 with R4 at L = 20 gives the 50 ns ramp} 1320 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 980 0 0 {name=M9 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 950 0 1 {name=l234 sig_type=std_logic lab=GSW}
 C {lab_pin.sym} 1720 980 0 0 {name=l235 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 1760 1010 0 1 {name=l236 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 980 0 1 {name=l237 sig_type=std_logic lab=VSS}
-T {switch-gate clamp, holds the gate under 0.1 V until the drive is released} 1680 1030 0 0 0.2 0.2 {}
+T {switch-gate clamp, holds the gate low until the drive is released} 1680 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 980 0 0 {name=M12 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 950 0 1 {name=l238 sig_type=std_logic lab=GSWB}
 C {lab_pin.sym} 2080 980 0 0 {name=l239 sig_type=std_logic lab=DRVB}
