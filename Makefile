@@ -42,7 +42,7 @@ extract: $(BUILD)/extracted/ce_core.merged.spice
 
 # Extract the core after the LVS match, then join its fingers for the testbenches
 $(BUILD)/extracted/ce_core.merged.spice: $(BUILD)/layout/ce_core.gds layout/merge_fingers.tcl
-	signoff extract signoff/ce_core.toml ce_core
+	signoff extract layout/extract.toml ce_core
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/ce_core.spice $@
 
 # Picture of the drawn core for the README, committed with this rule
