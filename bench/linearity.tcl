@@ -39,13 +39,13 @@ run::figure aux_mw [expr {1e3 * ($power(p_vdrv) + $power(p_vdd33) + $power(p_vdd
 run::figure eff_overall_pct [expr {100.0 * $pout / $supplies}]
 run::figure mod_loss_mw [expr {1e3 * $power(p_mod_loss)}]
 
-# Carrier on the supply and the feedback node, as the swing and from the DFT
+# Carrier on the supply and the feedback node, its fundamental beside the whole swing
 foreach {name node} {vdde v(xpa.vdde) fb v(xpa.xenv.fb)} {
     set swing [run::swing $table $node $start]
     lassign [run::carrier $table $node $start] fundamental
-    puts [format "linearity: carrier on %s %.2f mV peak to peak, fundamental %.2f mV peak to peak" \
-        $name [expr {1e3 * $swing}] [expr {2e3 * $fundamental}]]
-    run::figure ${name}_ripple_mv [expr {1e3 * $swing}]
+    puts [format "linearity: carrier on %s %.2f mV peak to peak, whole swing with the harmonics %.2f mV" \
+        $name [expr {2e3 * $fundamental}] [expr {1e3 * $swing}]]
+    run::figure ${name}_ripple_mv [expr {2e3 * $fundamental}]
 }
 
 # Harmonics at full envelope

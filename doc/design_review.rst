@@ -148,3 +148,167 @@ shows it, and the ones that held are listed here.
      - The modes testbench keeps the 0 dBm carrier on through test mode and reads the switch-gate
        peak and the carrier at RFOUT.
      - test_mode_gate and test_mode_output (modes, every corner)
+
+Review of the first build
+-------------------------
+
+The first build was read as netlists and waveforms, and each finding names the run that shows it.
+The fix column gives what Arbrix now carries; where a fix is not complete, the row that stays open
+is named in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - M1's gate-drain capacitance couples the switch-gate drive into the switch node, so func at
+       ENV = 0 read -38.7 dB (tt) and -32.8 dB (ss_hot) under full output, and AM-PM read 17.4
+       degrees at tt. Neutralising from the driver gate held at tt only.
+     - serious
+     - A centre-tapped interstage transformer (primary 4 nH, secondary halves 2.5 nH, k 0.7, Q = 10
+       a winding) gives GSW and its antiphase copy GSWB, with the switch-gate bias on the centre
+       tap. GSWB carries a dummy gate that copies M1, and CN, a 14 um MIM in ce_core, runs from
+       GSWB to the switch node. The cascode was widened to 3.5 mm.
+     - feedthrough (func, every corner); am_pm (linearity)
+   * - R13
+     - The finite-DC-feed coil returns about 0.1 A of carrier into VDDE, and the divider's
+       feedforward capacitor passes it to the error amplifier's input pair.
+     - serious
+     - An f0 trap (0.25 nH and 2 x 67 um MIM) on VDDE in outnet, and an RF low-pass (two 100 ohm
+       resistors, 8 pF) between the divider and FB.
+     - vdde_ripple_mv and fb_ripple_mv printed by linearity, and the fundamental beside them
+   * - R14
+     - The envelope-loop testbench measured noise: nineteen 1 mV tones against the carrier, a
+       margin of 471 degrees at one corner.
+     - serious
+     - Five 10 mV tones (15 to 155 MHz) behind the RF filter, windows of whole periods with a
+       straight-line trend fitted out, and a run that fails on a non-monotonic magnitude, a margin
+       outside 0 to 180 degrees or a closed-loop gain far from 2. The loop was compensated again
+       with a folded-cascode error amplifier and a Miller network across the pass device.
+     - envelope_bandwidth, envelope_phase_margin, test_mode_phase_margin (envloop); the AC
+       agreement record ``doc/envloop_agreement.txt`` (``make envloop_agreement``)
+   * - R15
+     - Output at ss_hot was 12.23 dBm on the schematic against a limit that binds on the extracted
+       core.
+     - serious
+     - The core is drawn, and the whole circuit now simulates its extraction. The 13 dBm target at
+       ss_hot on the schematic is not reached.
+     - output_power (linearity, extracted core); core_output_power (core)
+   * - R16
+     - Every abrupt change of the VDDE load overshoots VDDE by 1 to 1.4 V, and M1 reads 146 to 164%
+       of its rating.
+     - serious
+     - The dummy load ramps over about 50 ns, and the switch-gate clamp is released on a 50 ns
+       ramp. A gate clamp that holds the switch node under 1.85 V whatever VDDE does was tried three
+       ways and is not built, because the 25 pF gate bypass must shed about 35 pC during the rise.
+     - stress_modes and vdde_step (modes)
+   * - R17
+     - Thin-oxide devices sat across VDD18 and VDRV, which reach 1.98 V.
+     - serious
+     - The logic runs on VLOG from a thick-oxide follower in its own p-well, the pins enter through
+       thick-oxide receivers, and the driver's enables and clamps are thick oxide.
+     - stress_operation and stress_startup at ff_cold; vlog (startup)
+   * - R18
+     - The 10% output sat 4.8 dB under the line through the origin, and function_range read 23.8
+       to 25.8 dB.
+     - serious
+     - More overdrive at 10% brought the block range to 21.5 to 22.4 dB but raised AM-PM to 13.6
+       degrees and the switch node to 1.90 V, so it was not taken. function_range stays open.
+     - function_range (func); am_am (linearity)
+   * - R19
+     - In test mode at ff_cold the bus read VDDE at 1.397 V for a forced 100%, and start-up
+       settling passed against whatever final value the run reached.
+     - serious
+     - The cause was the clamp level, 10 uA through a poly resistor, 0.708 V at ff_cold. It now
+       takes 60% from VDD33 and 40% from the resistor, 0.874 to 0.899 V over the corners. Start-up
+       settling is measured against 2 x ENV.
+     - test_bus at ff_cold; startup
+   * - R20
+     - The bus read the cascode gate 0.2 V low at ss_cold, before the tester's 10 pF had settled.
+     - serious
+     - Each reading is taken 0.45 us after SEL changes.
+     - test_bus, test_bus_mismatch (testbus)
+   * - R21
+     - linearity held each level for 50 ns and read only rising steps.
+     - minor
+     - Each level is held for 100 ns (120 ns after the carrier starts), and VDDE is printed beside
+       2 x ENV at each level.
+     - linearity
+   * - R22
+     - Nothing reported the harmonics.
+     - minor
+     - linearity prints h2_dbc and h3_dbc at full envelope.
+     - linearity
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - A PMOS clamp on VDDE is off at low envelope and far too small at full envelope.
+     - serious
+     - Not built. The comparator-driven sink needs 2 to 3 ns against a rise of 0.65 V/ns after a
+       carrier loss, and is listed with vdde_step and stress_modes.
+     - stress_modes (modes, carrier stopped at 10%, 40% and full envelope)
+   * - R24
+     - The dummy load went out before the stage's current came in, so VDDE fell toward 0.8 V at
+       carrier start.
+     - serious
+     - The dummy load and the switch-gate clamp now move on ramps of about 50 ns. At test-mode entry
+       the sequencer still raises DUMMY one clock before DRIVE falls.
+     - vdde_step (modes)
+   * - R25
+     - A substrate follower for VLOG needs a gate above VDD33 at ss_cold.
+     - serious
+     - The follower sits in an isolated p-well with its body on VLOG, its gate on a two-diode
+       reference from VDD33.
+     - vlog (startup, every corner)
+   * - R26
+     - More overdrive at 10% lifts the switch node above the drain peak and varies the drain
+       capacitance over the range.
+     - serious
+     - The overdrive was left as it is, and the cascode widened to 3.5 mm for AM-PM.
+     - am_pm and function_range; the crossing runs
+   * - R27
+     - The budgets gave 25% PAE at tt with the buffer in I(VPA33).
+     - serious
+     - Budgets as in the plan. VDDE plus VDRV reads about 75 mW at tt and 65 mW at ss_hot.
+     - pae, pae_stretch, aux_power (linearity)
+   * - R28
+     - 50 dB of feedthrough is only 1.6 degrees of AM-PM, and CN tracks M1's overlap only within
+       about 15% over the MIM corners.
+     - minor
+     - 52 dB as the design target, 50 dB as the project's row at every corner, and func at the
+       crossings of devices against passives.
+     - feedthrough (func); ``doc/crossings.rst``
+   * - R29
+     - An ENV clamp at 1.0 V puts the drain near 7.1 V.
+     - minor
+     - The clamp lies between 0.874 and 0.899 V at the four corners.
+     - stress_modes (modes, ENV at 1.0 V and 1.8 V)
+   * - R30
+     - A single follower on the pass gate cannot cover its range at both process ends.
+     - minor
+     - The folded-cascode amplifier drives the pass gate directly over about 0.45 V to
+       VPA33 - 0.6 V. No class-AB buffer is built, and the loop crossing (17 to 34 MHz) still moves
+       with the level.
+     - envloop at 10% at ff_cold; output_power at ss_hot
+   * - R31
+     - The plan's run times added to about 245 CPU minutes.
+     - minor
+     - The core is simulated with its fingers joined, linearity holds its six levels in about
+       5 minutes, and the circuit fault aims at func.
+     - the CI time printed by ``.ci/run``

@@ -116,15 +116,15 @@ C {lab_pin.sym} 680 950 0 1 {name=l225 sig_type=std_logic lab=DRVR}
 C {lab_pin.sym} 640 980 0 0 {name=l226 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 680 1010 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 980 0 1 {name=l228 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1020 980 0 0 {name=R4 W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1020 980 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 950 0 1 {name=l229 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 1020 1010 0 1 {name=l230 sig_type=std_logic lab=DRVR}
 C {lab_pin.sym} 1000 980 0 0 {name=l231 sig_type=std_logic lab=VSS}
 T {sets the clamp release with C12} 960 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 980 0 0 {name=C12 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 980 0 0 {name=C12 W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1380 950 0 1 {name=l232 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 1380 1010 0 1 {name=l233 sig_type=std_logic lab=VSS}
-T {release in about 1 ns while the dummy load still leaves at once; W = L = 31 with R4 at L = 20 gives the 50 ns ramp} 1320 1030 0 0 0.2 0.2 {}
+T {releases the clamp over about 50 ns, the ramp on which the dummy load goes out} 1320 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 980 0 0 {name=M9 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 950 0 1 {name=l234 sig_type=std_logic lab=GSW}
 C {lab_pin.sym} 1720 980 0 0 {name=l235 sig_type=std_logic lab=DRVB}
