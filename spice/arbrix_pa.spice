@@ -20,7 +20,7 @@ xshift en_mod_l en_ctrl_l dummy_l atb_vdde_l atb_vg_l en_mod en_ctrl dummy atb_v
 xbias ibias en_bias ib_amp ib_ctrl ib_drv ib_det vdd18 vss bias
 
 * carrier detector, holds the dummy load and the switch-gate clamp without drive
-xdet rfin en_bias ib_det carrier vdd18 vss vlog cardet
+xdet rfin en_bias ib_det carrier vdd18 vss vlog vdd33 cardet
 
 * envelope path
 xenv env vdde en_mod dummy ib_amp vdd33 vpa33 vss envmod

@@ -11,6 +11,7 @@ C {opin.sym} -200 -280 0 0 {name=p4 lab=CARRIER}
 C {iopin.sym} -200 -250 0 0 {name=p5 lab=VDD18}
 C {iopin.sym} -200 -220 0 0 {name=p6 lab=VSS}
 C {iopin.sym} -200 -190 0 0 {name=p7 lab=VLOG}
+C {iopin.sym} -200 -160 0 0 {name=p8 lab=VDD33}
 T {Carrier detector} -200 -480 0 0 0.4 0.4 {}
 T {Reference and replica} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M1 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -63,12 +64,12 @@ C {lab_pin.sym} 1220 380 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 350 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {Rectifier in weak inversion, W limited by the RFIN load} 1140 400 0 0 0.2 0.2 {}
 T {Comparator load and hysteresis} 0 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 700 0 0 {name=M5 L=0.5 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 700 0 0 {name=M5 L=0.5 W=65 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l31 sig_type=std_logic lab=VDD18}
 C {lab_pin.sym} 180 700 0 0 {name=l32 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 220 730 0 1 {name=l33 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 220 700 0 1 {name=l34 sig_type=std_logic lab=VDD18}
-T {12 units, 15 uA, sets the release level and the DET slew} 140 750 0 0 0.2 0.2 {}
+T {13 units, about 16 uA, sets the trip at about 1.15 times the idle rectifier current and the DET slew} 140 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 700 0 0 {name=M6 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 670 0 1 {name=l35 sig_type=std_logic lab=VDD18}
 C {lab_pin.sym} 680 700 0 0 {name=l36 sig_type=std_logic lab=IB}
@@ -82,18 +83,18 @@ C {lab_pin.sym} 1220 730 0 1 {name=l41 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 1220 700 0 1 {name=l42 sig_type=std_logic lab=VDD18}
 T {Hysteresis switch, minimum size} 1140 750 0 0 0.2 0.2 {}
 T {Output and enable} 0 930 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1050 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 1020 0 1 {name=l43 sig_type=std_logic lab=VDD18}
-C {lab_pin.sym} 180 1050 0 0 {name=l44 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 220 1080 0 1 {name=l45 sig_type=std_logic lab=X}
-C {lab_pin.sym} 220 1050 0 1 {name=l46 sig_type=std_logic lab=VDD18}
-T {PMOS input, so DET only has to rise to VDD18 minus one PMOS threshold on release} 140 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1050 0 0 {name=M9 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 720 1020 0 1 {name=l47 sig_type=std_logic lab=X}
-C {lab_pin.sym} 680 1050 0 0 {name=l48 sig_type=std_logic lab=VREP}
-C {lab_pin.sym} 720 1080 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 1050 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {Sink from VREP, about 15 uA, pulls X down fast on release} 640 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1050 0 0 {name=M8 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1020 0 1 {name=l101 sig_type=std_logic lab=X}
+C {lab_pin.sym} 180 1050 0 0 {name=l102 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 220 1080 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1050 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {NMOS input near the density of M3, so the trip sits near VREP at every corner and supply} 140 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1050 0 0 {name=M9 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 720 1020 0 1 {name=l105 sig_type=std_logic lab=VDD18}
+C {lab_pin.sym} 680 1050 0 0 {name=l106 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 720 1080 0 1 {name=l107 sig_type=std_logic lab=X}
+C {lab_pin.sym} 720 1050 0 1 {name=l108 sig_type=std_logic lab=VDD18}
+T {Four units, about 5 uA, pulls X up fast on assert} 640 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1050 0 0 {name=M18 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1020 0 1 {name=l51 sig_type=std_logic lab=VDD18}
 C {lab_pin.sym} 1180 1050 0 0 {name=l52 sig_type=std_logic lab=X}
@@ -166,3 +167,45 @@ C {capa.sym} 1700 1800 0 0 {name=C6 m=1 value=5f}
 C {lab_pin.sym} 1700 1770 0 1 {name=l95 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 1700 1830 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1730 1790 0 0 0.2 0.2 {}
+T {Floor clamp, on while the carrier is asserted} 0 1930 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2050 0 0 {name=R3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2020 0 1 {name=l109 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 200 2080 0 1 {name=l110 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 180 2050 0 0 {name=l111 sig_type=std_logic lab=VSS}
+T {About 330 kohm, about 5 uA into the stack from VDD33, because VC must rise above VDD18 at ss cold} 140 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2050 0 0 {name=M22 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 720 2020 0 1 {name=l112 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 680 2050 0 0 {name=l113 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 720 2080 0 1 {name=l114 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 720 2050 0 1 {name=l115 sig_type=std_logic lab=VC2}
+T {Replica of M23 at its clamp density, p-well on VC2} 640 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2050 0 0 {name=M24 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2020 0 1 {name=l116 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 1180 2050 0 0 {name=l117 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 1220 2080 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2050 0 1 {name=l119 sig_type=std_logic lab=VSS}
+T {Replica of M8 at its trip density, so the floor tracks the trip} 1140 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 2050 0 0 {name=M23 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 2020 0 1 {name=l120 sig_type=std_logic lab=CLD}
+C {lab_pin.sym} 1680 2050 0 0 {name=l121 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1720 2080 0 1 {name=l122 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 1720 2050 0 1 {name=l123 sig_type=std_logic lab=DET}
+T {Holds DET a little under the trip, so the release starts close to it. P-well on DET} 1640 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2050 0 0 {name=M25 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 2020 0 1 {name=l124 sig_type=std_logic lab=VDD18}
+C {lab_pin.sym} 2180 2050 0 0 {name=l125 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 2220 2080 0 1 {name=l126 sig_type=std_logic lab=CLD}
+C {lab_pin.sym} 2220 2050 0 1 {name=l127 sig_type=std_logic lab=VDD18}
+T {Clamp off until the carrier is asserted, so it cannot raise the trip} 2140 2100 0 0 0.2 0.2 {}
+C {capa.sym} 2700 2050 0 0 {name=C7 m=1 value=5f}
+C {lab_pin.sym} 2700 2020 0 1 {name=l128 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 2700 2080 0 1 {name=l129 sig_type=std_logic lab=VDD33}
+T {M23 p-well to deep n-well} 2730 2040 0 0 0.2 0.2 {}
+C {capa.sym} 3200 2050 0 0 {name=C8 m=1 value=5f}
+C {lab_pin.sym} 3200 2020 0 1 {name=l130 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 3200 2080 0 1 {name=l131 sig_type=std_logic lab=VDD33}
+T {M22 p-well to deep n-well} 3230 2040 0 0 0.2 0.2 {}
+C {capa.sym} 2200 1800 0 0 {name=C9 m=1 value=10f}
+C {lab_pin.sym} 2200 1770 0 1 {name=l140 sig_type=std_logic lab=CARRIER}
+C {lab_pin.sym} 2200 1830 0 1 {name=l141 sig_type=std_logic lab=VSS}
+T {estimated wire load, also damps the kick from Y at ff cold} 2230 1790 0 0 0.2 0.2 {}
