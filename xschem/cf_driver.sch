@@ -105,12 +105,12 @@ C {lab_pin.sym} 1400 730 0 1 {name=l213 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1360 760 0 0 {name=l214 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1400 790 0 1 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 760 0 1 {name=l216 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 980 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 980 0 0 {name=M10 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 950 0 1 {name=l221 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 280 980 0 0 {name=l222 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 320 1010 0 1 {name=l223 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 320 980 0 1 {name=l224 sig_type=std_logic lab=VDRV}
-T {sets the clamp within 1 ns when DRIVE falls} 240 1030 0 0 0.2 0.2 {}
+T {sets the clamp within 1 ns when DRIVE falls, with the 2 pF of C12 on its node} 240 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 980 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 680 950 0 1 {name=l225 sig_type=std_logic lab=DRVR}
 C {lab_pin.sym} 640 980 0 0 {name=l226 sig_type=std_logic lab=DRIVE}
