@@ -73,6 +73,47 @@ Drive feedthrough in a carrier gap
    whole circuit reads far below the test_mode_output limit. In a carrier gap there is no carrier
    to leak.
 
+
+Block runs need the sign-off start-up file
+   The kit's model bins need ``ngbehavior=hsa``. A copied whole-circuit deck run without the
+   start-up file that signoff writes failed one model check, and a block testbench moved AM-PM by
+   2 degrees. Block testbenches now use the same start-up file.
+
+A tuned transformer secondary moves the gate with the stage state
+   With the first transformer (primary 4 nH, secondary halves 2.5 nH, k 0.7) and a 0.39 pF CN, the
+   block testbench read -67 dB of feedthrough at tt, but the gate amplitude rose from 0.45 V at 10%
+   to 0.68 V at full envelope, because the excess of CN over the off-state gate-drain capacitance
+   injects the switch-node swing. CN is now a 14 um MIM, sized to M1's gate-drain capacitance.
+
+A 2 mm cascode moves the drain phase with the level
+   In a block testbench of the RF path, the output phase against the switch gate moved by 14 to
+   16 degrees from 10% to full with the 2 mm cascode, whatever its gate level at 10%, the drain
+   junction area or CN. Only the width changed it: 2 mm 19.3 degrees, 3 mm 13.6, 3.5 mm 3.6 and
+   4 mm 2.8 to 6.7. The cascode is now four 875 um devices.
+
+A slow clamp release with an abrupt dummy load
+   With a 50 ns release of the switch-gate clamp while the dummy load still left at once, VDDE at
+   10% jumped to 1.2 V at carrier start, the envelope loop rang down to 0.02 V, and func at tt read
+   7.8 dBm. Now that the dummy load ramps over 50 ns too, R4 and C12 give the 50 ns release. The
+   larger C12 first slowed the clamp's set as well, so test_mode_gate read 0.95 V in modes at tt,
+   and the pull-up M10 was widened to 40 um to set the clamp within 1 ns again.
+
+func read its levels before they had settled
+   The 10% window opened while VDDE was still 14% low after the carrier start, and the zero window
+   while VDDE was still 30 mV, so range read 27.6 dB against 25.2 dB in linearity and feedthrough
+   read -44.5 dB. The windows now sit 110, 170 and 318 ns after the carrier starts.
+
+VDDE never reached zero without the carrier
+   The control circuit's 200 uA replica current flows into VDDE, and the sink MN1 in weak inversion
+   took only half of it at a few tens of mV, so VDDE floated at 13 to 20 mV and the stage's own
+   output at that level read as feedthrough (-48 dB at ss_hot). MN1 is now 1200 um.
+
+A stronger drive at ss_hot overstresses the gate at ff_cold
+   Wider drivers (75 to 200 um) or more driver bias brought AM-PM at ss_hot to 3.5 degrees in the
+   block, but the switch gate then peaked at 1.94 to 2.3 V at ff_cold against 1.85 V, because the
+   current-limited driver scales its swing the same way at both ends. The driver is 66 um, and
+   am_pm at ss_hot stays open.
+
 Carrier detector
 ----------------
 
@@ -98,7 +139,93 @@ The trip at ss leaves little margin against mismatch
    voltage and the trip rises to 150 to 162 mV peak at RFIN, only 1.2 to 1.8 dB under -6 dBm. In a
    block testbench of the detector with 16 mismatch seeds at ss 85 C and -6 dBm, six asserted later
    than 15 ns (the worst at 23.2 ns), and every seed asserted. An NMOS-input first stage centred the trip at 61 to 99 mV at every corner
-   but slowed the release to 9 to 18 ns. This stays open, listed as ``cardet_margin``.
+   but slowed the release to 9 to 18 ns. The fix is in the next note.
+
+
+A cascoded rectifier and a floor clamp
+   A cascoded rectifier with its replica tripped at 200 to 210 mV at tt, because the rectifier sits
+   in moderate inversion, and a wider replica slowed assert and release to 19 and 55 ns. An
+   always-on floor clamp on the detector node stole rectifier current and lifted the trip to 107
+   to 136 mV. The first stage now compares the detector node near the replica level with an NMOS
+   input, and a floor clamp from VDD33 works only while CARRIER is asserted. The trip is 62 to 95 mV
+   over the corners, and in a block testbench with 16 fixed mismatch seeds at ss and 85 C every
+   seed asserts within 8.0 to 13.2 ns at -6 dBm and releases within 4.7 ns.
+
+Modulator
+---------
+
+The loop gain rose again above the crossing
+   The envelope-loop testbench read -5.4 dB at 55 MHz and -3.5 dB at 155 MHz at tt. The probe sat
+   behind a source impedance that was not small against the amplifier input, and the old
+   compensation left a flat region with about 3 dB of gain margin. The divider and filter now have
+   a lower impedance, the loop is compensated again, and the testbench fails on a magnitude that
+   does not fall through the crossing.
+
+A small poly resistor reads three times its body value
+   The first RF filter resistor (res_high_po, 5.73 by 0.54 um) reads 103 ohm because of its end
+   resistance, which put the filter pole at 130 MHz and cost 18 degrees at 40 MHz. Two 100 ohm
+   resistors in parallel and 4 pF now set it.
+
+The ENV clamp followed the resistor corner
+   The clamp level was 10 uA through a poly resistor, 0.708 V at ff_cold, so a forced 100% read
+   VDDE 1.418 V on the bus. It now takes 60% from VDD33 and 40% from the resistor, whose corners
+   cancel, and lies between 0.874 and 0.899 V at the four corners.
+
+A clamp device in the input pair leaked
+   A min-selector device beside ENV in the input pair leaked 25 uA at full envelope, because the
+   pair runs in moderate inversion, and pulled VDDE to 1.53 V. A separate clamp amplifier now turns
+   off a device in series with the pull-down.
+
+The folded cascode starved in several ways
+   A weak cascode bias left the output mirror in triode (gain 150, VDDE 2.3% high at ss_hot 10%),
+   folding sinks equal to the tail starved the mirror while the clamp was active (VDDE 1.85 V at
+   ENV 1.8 V at ff_cold), and sinks only 50 uA above the tail slowed the step down by 40 to 60 ns.
+   The sinks are now twice the tail, so the gate slews at 200 uA either way.
+
+The amplifier started 150 ns late
+   The sink bias charged 5 pF of gates from 10 uA, and the clamp device's gate was charged through
+   its compensation capacitor at enable. The bias now runs at 40 uA and the clamp gate is held at
+   VDD33 while disabled, which also opens the pull-down gently at enable.
+
+The 5 MHz closed-loop tone read a drift
+   VDDE was still settling in the window, and a one-period DFT took the drift into the lowest
+   tone, which read 1.09 to 1.59 against 2. The DFT now fits a straight line together with the
+   tone, and the tone reads 1.96 to 2.17.
+
+The loop-gain methods disagree at the lowest tone
+   In test mode the transient method reads 2.2 dB more than the AC analysis at 15 MHz, because the
+   third harmonic of the 5 MHz reference tone on ENV lands on that probe tone. With the reference
+   at 4 mV the tones agree, but the 5 MHz closed-loop reading then rises to 2.4 to 2.7 against 2.
+   The record in ``doc/envloop_agreement.txt`` keeps the miss.
+
+Offset of the folded cascode
+   The folding sinks and the output mirror add about 1.8 mV and 1.3 mV of offset to the input
+   pair's 0.45 mV, so the amplifier's offset sigma is about 2.3 mV against a 0.6 mV budget. The
+   test bus still reads within 1.6% over 20 samples at tt.
+
+
+
+Logic rail
+----------
+
+VLOG spread over corners
+   The two-diode reference of the follower's gate sits near weak inversion, so it falls with
+   temperature and its current follows VDD33, and the rail read 1.507 V at ss_hot to 1.811 V at
+   ff_cold. The stack is now 30 um with the follower and bleed at twice that, for 1.52 to 1.81 V.
+
+VLOG dipped when the sequencer switched
+   Several buffers switching at once dipped the rail by 86 mV with 3.2 pF on it. Three 50 um MIMs
+   (15 pF) bring the dip to about 25 mV.
+
+The receivers kicked their outputs below ground
+   A fast first stage in the thick-oxide receivers kicked EN_L and CLK_L to -0.15 V through the
+   second stage's gate-drain capacitance, and the kit buffer behind read 100.5% at ff_cold. The
+   first stage is now weak (L = 1 um), with a 30 fF wire load.
+
+Test-bus readings were taken before the bus settled
+   SEL acts through two synchroniser clocks and a break-before-make step, about 125 ns, and the
+   cascode-gate reading was taken 60 ns after the bus switched, while the tester's 10 pF was still
+   charging. Each reading is now taken 0.45 us after SEL changes.
 
 Whole circuit
 -------------
@@ -178,3 +305,13 @@ The well tap crossed a drain bus
    The tap of the first deep n-well joined its trunk at half the well's height, on the same
    metal2 level as the cascode's drain bus, and LVS found DRAIN shorted to VDD33. The tap now
    leaves from the ring's upper side, above every device branch.
+
+The extracted core slowed every whole-circuit testbench
+   Magic writes one transistor a finger, about 300 in the core, and func at tt took over 4 minutes
+   and timed out. The testbenches now simulate the extraction with its parallel fingers joined into
+   transistors of at most 1 mm with the fingers in nf, the junction areas summed on each net and
+   every capacitor kept. signoff matches that netlist against the schematic before it is used.
+
+The core testbench overdrove the switch gate
+   A square wave of twice VDRV into the transformer primary drove the switch gate to 2.9 V. At
+   0.9 VDRV the gate peaks at 1.76 V at tt, as the driver gives it.

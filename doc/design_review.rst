@@ -125,8 +125,8 @@ shows it, and the ones that held are listed here.
        enables) sits on VDD18 or VDRV, which reach 1.98 V at ff_cold against a 1.95 V rating. The
        logic inside d_cosim has no transistors, so the stress figure cannot see it.
      - serious
-     - Not fixed yet. The logic needs an internal rail held under 1.95 V by thick-oxide devices, and
-       that rail must count in the stress figure.
+     - The logic rail VLOG, held under 1.85 V by a thick-oxide follower, carries the logic, and the
+       driver's enables are thick oxide (R17 and R25 below).
      - stress_operation at ff_cold reads 106.6% on the CARRIER input buffer of ctrl, and
        stress_startup at ff_cold 105.4% on the driver's enable inverter. Both rows and the case
        (``thin_oxide_logic``) stay in ``signoff/pending``.
@@ -139,9 +139,10 @@ shows it, and the ones that held are listed here.
    * - S4
      - output_power is judged with the schematic core, while the requirement names the extracted one.
      - serious
-     - The core is not drawn yet. Once it is, linearity at ss_hot must instantiate the extracted
-       ce_core netlist and fail if it is missing.
-     - ``ce_core_layout`` in ``signoff/pending``
+     - The core is drawn, and the whole-circuit configuration names its layout and its extraction,
+       so every whole-circuit testbench, linearity at ss_hot among them, simulates the extracted
+       core, and a missing extraction fails the run.
+     - output_power (linearity, extracted core); core_output_power (core)
    * - S5
      - No row showed that test mode gates the RF drive with a carrier at RFIN.
      - serious
@@ -231,7 +232,9 @@ is named in ``signoff/pending``.
    * - R20
      - The bus read the cascode gate 0.2 V low at ss_cold, before the tester's 10 pF had settled.
      - serious
-     - Each reading is taken 0.45 us after SEL changes.
+     - Each reading is taken 0.45 us after SEL changes. The gate still dips by 75 mV at 10% at
+       ss_cold while the tester's 10 pF charges and recovers in about 150 ns, before the reading,
+       so no bus buffer is built.
      - test_bus, test_bus_mismatch (testbus)
    * - R21
      - linearity held each level for 50 ns and read only rising steps.
@@ -273,8 +276,8 @@ Review of the changed plan
    * - R25
      - A substrate follower for VLOG needs a gate above VDD33 at ss_cold.
      - serious
-     - The follower sits in an isolated p-well with its body on VLOG, its gate on a two-diode
-       reference from VDD33.
+     - The follower sits in an isolated p-well with its body on VLOG, its gate on a replica and
+       two diodes fed from VDD33, at about 2.5 to 2.7 V.
      - vlog (startup, every corner)
    * - R26
      - More overdrive at 10% lifts the switch node above the drain peak and varies the drain

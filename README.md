@@ -2,36 +2,46 @@
 
 Arbrix is a polar-modulated class-E power amplifier for the 2.4 GHz transmitter of a SKY130 radio
 chip. The radio delivers the phase-modulated carrier at RFIN and the envelope as a voltage at ENV. A
-class-F driver squares the carrier and switches a cascode class-E stage, whose supply VDDE is set to
-twice ENV by an amplitude modulator, so the output amplitude follows the envelope. A self-biased
-control circuit holds the cascode gate one threshold above VDDE, which keeps the switch node near
-VDDE at every envelope level. The 5 degree AM-PM target from 10% to 100% envelope rests on it, and
-the first cut does not meet it yet (see the results). The technique follows "A Polar Modulated CMOS
-Class-E Amplifier with a Class-F Driver Stage" (Tsou, Wuen and Wen), sections 2 to 4.
+class-F driver squares the carrier and switches a cascode class-E stage through a centre-tapped
+interstage transformer. An amplitude modulator sets the stage supply VDDE to twice ENV, so the
+output amplitude follows the envelope. A self-biased control circuit holds the cascode gate one
+threshold above VDDE, which keeps the switch node near VDDE at every envelope level, and a
+neutralising capacitor fed from the transformer's antiphase end cancels the drive that leaks through
+the switch's gate-drain capacitance. Together they hold AM-PM to 3 degrees at tt from 10% to 100%
+envelope on the drawn core, and to 7.5 degrees at ss_hot, where the row is still open (see the
+results). The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
+Stage" (Tsou, Wuen and Wen), sections 2 to 4.
 
 ```
- RFIN ─┬─[cf_driver + drvnet coils]───── GSW ───────────┐ switch gate
-       └─[cardet]─► CARRIER                             ▼
- ENV ─►[erramp]─►[passdev]── VDDE ─┬─[feed coil]─┬─[ce_core: M1 nfet_01v8 switch,
-        ▲ min(ENV, 0.82 V)    │    │             │   M2 g5v0d10v5 cascode in deep n-well,
-        └──── divider ◄───────┘    ▼             │   replicas, 25 pF gate bypass to VDDE]
-                          VG = min(VDDE, 1.7 V) + Vth    DRAIN
-                                                 └─[outnet: series C]── RFOUT 50 ohm
+ RFIN ─┬─[cf_driver]─[interstage transformer]─┬─ GSW ── switch gate
+       │     VDRV       centre tap: gate bias └─ GSWB ─ CN and dummy gate (antiphase)
+       └─[cardet]─► CARRIER                              ▼
+ ENV ─[clamp 0.89 V]─►[erramp]─►[passdev]─ VDDE ─┬─[feed coil]─┬─[ce_core, drawn: M1 nfet_01v8 switch,
+                        ▲ VDD33     │ VPA33  │    │             │  CN to the switch node, 3.5 mm
+                        └ RF low-pass, divider   f0 trap        │  g5v0d10v5 cascode in deep n-well,
+                                   dummy load (50 ns ramp)     │  replicas, 25 pF gate bypass]
+                               cascode gate VG = VDDE + Vth     DRAIN ─[outnet: series C]─ RFOUT 50 ohm
  IBIAS ─►[bias]─► erramp, control circuit, driver, cardet
- EN TEST SEL CLK RST_N CARRIER ─►[ctrl: pa_ctrl in Icarus, kit buffers]─► EN_DRV, DRIVE
-                                          └─►[lvlshift, VDD18 detector]─► EN_MOD, EN_CTRL, DUMMY
+ EN TEST SEL CLK RST_N ─►[lograil: receivers]─►[ctrl: pa_ctrl on VLOG]─► EN_DRV, DRIVE
+ VDD18 ─►[lograil]─► VLOG 1.52 to 1.81 V       └─►[lvlshift, VDD18 detector]─► EN_MOD, EN_CTRL, DUMMY
  VDDE, VG ─►[testbus]─► ATB
 ```
 
-The output network is the 1.6 nH feed coil and a series MIM into 50 ohm. The drain capacitance of
-the 2 mm cascode already exceeds the class-E shunt value, so no shunt capacitor is added, and a
-series resonator of Q = 10 coils cost more power than its filtering was worth.
+The output network is the 1.6 nH feed coil and a series MIM into 50 ohm, with an f0 trap (0.25 nH
+and 17 pF) on VDDE that returns the carrier which the finite-DC feed sends back into the supply.
+The drain capacitance of the 3.5 mm cascode already exceeds the class-E shunt value, so no shunt
+capacitor is added.
 
 A carrier detector (cardet) on RFIN tells the sequencer when the carrier is present. Until it is,
 the dummy load stays on VDDE and the switch gate is clamped low, so the modulator never loses its
-load to a stage that has no drive. When the carrier stops, both return within 10 ns (9.0 ns at worst, carrier_loss in the modes testbench). You
-should keep ENV at 10% or more while the carrier is on, because the error amplifier leaves
+load to a stage that has no drive. When the carrier arrives, the clamp is released and the dummy
+load goes out over the same ramp of about 50 ns. When the carrier stops, both return within 10 ns.
+You should keep ENV at 10% or more while the carrier is on, because the error amplifier leaves
 saturation slowly after ENV has been at zero.
+
+The logic (pa_ctrl and the kit cells around it) runs on VLOG, an internal rail from VDD18 that a
+thick-oxide follower holds under the 1.95 V rating of thin oxide, and the 1.8 V pins enter through
+thick-oxide receivers.
 
 ## Results
 
@@ -77,25 +87,52 @@ transistor-level schematics with junction areas and estimated wire loads, no lay
 yet met, and every part of the specification not built yet, are listed in `signoff/pending`, which
 CI prints.
 
+## The drawn core
+
+ce_core (switch, cascode, replicas, control circuit, CN and gate bypass) is drawn by
+`layout/ce_core.tcl` in Magic from the kit's own device generators, from the schematic netlist
+that xschem writes, so the drawing follows the schematic. The devices stand in one column, each
+transistor whose body is not VSS in a deep n-well of its own with an n-well ring on VDD33, and every
+terminal reaches its net's metal3 trunk on a metal2 branch. The gate bypass is 14 MIM units of
+30 um, the largest that the generator draws. The drain, switch node, supplies and drive have 2 um
+branches and 3 um trunks. The replicas stand in wells of their own beside the cascode rather than
+among its fingers, because each body is tied to its own source.
+
+![ce_core layout](doc/ce_core_layout.png)
+
+`make picture` draws this picture from the built GDS. `signoff/ce_core.toml` signs the core off
+alone (DRC, LVS, extraction and the core testbench at tt, ss_hot and ff_cold), and the whole-circuit
+configuration simulates the same extraction in place of the schematic. The extraction is simulated
+with its parallel fingers joined (`layout/merge_fingers.tcl`), which signoff matches against the
+schematic first.
+
 ## Using it
 
 Two commands set up a fresh machine and run Arbrix:
 
 | Command | What it does |
 |---|---|
-| `make func` | Builds the netlists and the logic, then runs the typical whole-circuit testbench (func at tt) |
+| `make func` | Builds the netlists, the logic and the drawn core, then runs the typical whole-circuit testbench (func at tt) |
 | `make test` | Builds everything and runs the measurement tests (`tests/all.tcl`); `.ci/run` calls it |
 
 `.ci/run` installs the Debian packages it uses, builds from source, runs the tests, then runs
-`signoff run signoff/arbrix.toml` whole and prints `signoff/pending` and the total time.
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending` and the total time.
+
+Longer runs stay outside CI, and each keeps its record in `doc/`:
+
+| Command | Record |
+|---|---|
+| `make envloop_agreement` | `doc/envloop_agreement.txt`, the test-mode loop gain by AC analysis and by the transient method, side by side |
+| `make crossings` | `doc/crossings.rst`, the shortest bench of each block at the crossings of the specification's ranges |
+| `make picture` | `doc/ce_core_layout.png` |
 
 ### Tools
 
 The project needs the machine's EDA tools, which no package registry serves: ngspice 45 with XSPICE
-and d_cosim, Icarus Verilog with its ngspice `ivlng` bridge, xschem, and the SKY130 kit under
-`PDK_ROOT` (`sky130A`). Sign-off is done by `signoff`, the project's sign-off command. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+and d_cosim, Icarus Verilog with its ngspice `ivlng` bridge, xschem, Magic, KLayout (for the
+picture only), and the SKY130 kit under `PDK_ROOT` (`sky130A`). Sign-off is done by `signoff`, the
+project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -103,7 +140,7 @@ is on the pending list.
 |---|---|---|---|
 | RFIN | input | 0 dBm from 50 ohm | Phase-modulated carrier, 2.40 to 2.48 GHz |
 | RFOUT | output | 50 ohm | Output |
-| ENV | input | 0.08 to 0.8 V | Envelope, VDDE = 2 x ENV, clamped at 0.82 V |
+| ENV | input | 0.08 to 0.8 V | Envelope, VDDE = 2 x ENV, clamped between 0.874 and 0.899 V |
 | IBIAS | input | 10 uA into the pin | Reference current |
 | EN | input | 1.8 V logic | Enable |
 | TEST | input | 1.8 V logic | Test mode: drive gated off, test bus connected |
@@ -114,17 +151,18 @@ is on the pending list.
 | VPA33 | supply | 3.3 V +-10% | Pass device, so the class-E stage |
 | VDD33 | supply | 3.3 V +-10% | Error amplifier input stage, control circuit, bus, shifters |
 | VDRV | supply | 1.8 V +-10% | Driver |
-| VDD18 | supply | 1.8 V +-10% | Bias and logic |
+| VDD18 | supply | 1.8 V +-10% | Bias, and the logic through VLOG |
 | VSS | ground | | |
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf schematics: ce_core, cf_driver, cardet, erramp, passdev, bias, lvlshift, testbus |
-| `spice/` | Levels above: coil model, drvnet, outnet, envmod, ctrl, arbrix_pa |
+| `xschem/` | Leaf schematics: ce_core, cf_driver, cardet, erramp, passdev, bias, lograil, lvlshift, testbus |
+| `spice/` | Levels above: coil and transformer models, drvnet, outnet, envmod, ctrl, arbrix_pa |
 | `rtl/` | pa_ctrl sequencer in SystemVerilog |
-| `bench/` | ngspice testbenches, their Tcl post-processing and the measurement library |
-| `signoff/` | Sign-off configuration, the copy of the locked limits, the pending list |
+| `layout/` | Magic script of the drawn core, the finger merge of its extraction, its picture |
+| `bench/` | ngspice testbenches, their Tcl post-processing, the measurement library and the crossing runs |
+| `signoff/` | Sign-off configurations, the copies of the locked limits, the pending list |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes, run records and the layout picture |
