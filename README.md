@@ -45,47 +45,49 @@ thick-oxide receivers.
 
 ## Results
 
-All figures come from `signoff run signoff/arbrix.toml` as `.ci/run` calls it, on transistor-level
-schematics. The worst corner is given, with the corner in brackets, and the testbench is named in
-the last column.
+The figures below come from one whole `signoff run` of each configuration in `signoff/`, as `.ci/run`
+calls it, on the commit that added this table. Every whole-circuit testbench simulates the drawn
+core as extracted (with its wiring capacitance) and every other block as a transistor-level
+schematic with junction areas and estimated wire loads. The worst corner is given, and the
+testbench is named in the last column.
 
 | Row | Limit | Result | Status | Testbench |
 |---|---|---|---|---|
-| Output at full envelope | at least 12 dBm | 14.38 dBm (tt) | met | func |
-| Output change, 100% to 10% envelope | 18 to 22 dB | 25.75 dB (ss_hot), 23.80 at best | missed | func |
-| Feedthrough at zero envelope, against full | printed | -32.8 dB (ss_hot), -38.7 dB at tt | | func |
-| AM-PM, 10% to 100% | at most 5 deg | 21.5 deg (ss_hot), 7.9 at best | missed | linearity |
-| AM-PM, stretch | at most 3 deg | 21.5 deg (ss_hot) | missed | linearity |
-| AM-AM, deviation from a line | at most 1 dB | 1.48 dB (ss_cold), 0.70 at tt | missed | linearity |
-| AM-PM under mismatch | at most 5 deg | 17.6 deg (tt, 6 samples) | missed | linearity |
-| AM-AM under mismatch | at most 1 dB | 0.75 dB (tt, 6 samples) | met | linearity |
-| Output power, full envelope | at least 12 dBm | 12.23 dBm (ss_hot), schematic core | met | linearity |
-| PAE, full envelope | at least 25% | 28.9% (ss_hot) | met | linearity |
-| PAE, stretch | at least 35% | 33.6% (tt) | missed | linearity |
-| Driver, modulator quiescent, bias and control power | at most 28 mW | 6.72 mW (tt) | met | linearity |
-| Envelope path bandwidth | at least 20 MHz | 8.9 MHz (tt, full envelope) | missed | envloop |
-| Envelope loop phase margin | at least 50 deg | 40.9 deg (tt, full envelope) | missed | envloop |
-| Test-mode phase margin | at least 50 deg | 72.4 deg (ss_cold, full envelope) | met | envloop |
-| Device stress, RF on | at most 100% | 106.6% (ff_cold), 98.9% at tt | missed | linearity |
-| Device stress, mode changes | at most 100% | 163.8% (ss_cold) | missed | modes |
-| Device stress, power-up in three orders | at most 100% | 105.4% (ff_cold), 97.5% at tt | missed | startup |
-| Settling after enable | at most 2 us | 0.62 us (tt) | met | startup |
-| Test-bus reading error | at most 3% | 12.7% (ff_cold), 3.8% at tt | missed | testbus |
-| Test-bus error under mismatch | at most 3% | 3.9% (tt, 20 samples) | missed | testbus |
-| Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.045 V (ss_hot) | met | modes |
-| Output carrier in test mode | at most -45.5 dBm | -65.2 dBm (ff_cold) | met | modes |
-| Dummy load back after the carrier stops | at most 10 ns | 9.0 ns (ff_cold) | met | modes |
-| Drive released after the carrier returns | at most 20 ns | 3.6 ns (ss_cold) | met | modes |
+| Output at full envelope | at least 12 dBm | 13.79 dBm (tt) | met | func |
+| Output change, 100% to 10% envelope | 18 to 22 dB | 26.6 dB (ss_hot), 23.4 at best | missed | func |
+| Feedthrough at zero envelope, against full | at most -50 dB | -54.0 dB (ss_hot) | met | func |
+| AM-PM, 10% to 100% | at most 5 deg | 12.4 deg (ss_hot), 2.6 at best, 3.2 at tt | missed | linearity |
+| AM-PM, stretch | at most 3 deg | 12.4 deg (ss_hot) | missed | linearity |
+| AM-AM, deviation from a line | at most 1 dB | 0.56 dB (ss_cold) | met | linearity |
+| AM-PM under mismatch | at most 5 deg | 3.42 deg (tt, 6 samples) | met | linearity |
+| AM-AM under mismatch | at most 1 dB | 0.41 dB (tt, 6 samples) | met | linearity |
+| Output power, full envelope, extracted core | at least 12 dBm | 12.70 dBm (ss_hot) | met | linearity |
+| PAE, full envelope | at least 25% | 27.6% (ss_hot) | met | linearity |
+| PAE, stretch | at least 35% | 30.8% (tt) | missed | linearity |
+| Driver, modulator quiescent, bias and control power | at most 28 mW | 10.2 mW (tt) | met | linearity |
+| Carrier on VDDE, full envelope | at most 20 mV | 35.5 mV (ss_cold), 16.2 at tt | missed | linearity |
+| Envelope path bandwidth | at least 20 MHz | no value at ss_hot 10% (VDDE 6% low) | missed | envloop |
+| Envelope loop phase margin | at least 50 deg | no value at ss_hot 10% (VDDE 6% low) | missed | envloop |
+| Test-mode phase margin | at least 50 deg | 62.4 deg (tt, full envelope) | met | envloop |
+| Device stress, RF on | at most 100% | 99.3% (ff_cold) | met | linearity |
+| Device stress, mode changes | at most 100% | 153.1% (ff_cold) | missed | modes |
+| Device stress, power-up in three orders | at most 100% | 107.5% (ff_cold, order 2) | missed | startup |
+| Settling after enable, against 2 x ENV | at most 2 us | 0.52 us (ss_hot) | met | startup |
+| Logic rail VLOG, idle and clocked | 1.50 to 1.85 V | 1.524 to 1.811 V (ss_hot, ff_cold) | met | startup |
+| Test-bus reading error | at most 3% | 1.45% (ss_hot) | met | testbus |
+| Test-bus error under mismatch | at most 3% | 8.96% (tt, 20 samples) | missed | testbus |
+| Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.17 V (ss_cold) | met | modes |
+| Output carrier in test mode | at most -45.5 dBm | -39.9 dBm (ss_hot) | missed | modes |
+| Dummy load back after the carrier stops | at most 10 ns | 9.31 ns (ss_cold) | met | modes |
+| Drive released after the carrier returns | at most 20 ns | 7.03 ns (ss_cold) | met | modes |
+| VDDE against 2 x ENV while the carrier runs | within 0.3 V | 1.02 V (ss_cold) | missed | modes |
+| Core output, extracted core alone | at least 12 dBm | 12.54 dBm (ss_hot) | met | core (ce_core) |
 
-The real-number model, the logic bench and the flow of pa_ctrl are not built yet, so their rows are
-not measured. The planted fault (the replica's source on VSS) drops func at tt to -18.9 dBm and
-is caught. Each testbench runs within the time that its run is given at one thread, and the whole
-of `.ci/run` takes about 12 minutes on 8 cores.
-
-Every figure names the run that made it: the testbench, the corner, and the view (schematic means
-transistor-level schematics with junction areas and estimated wire loads, no layout). Figures not
-yet met, and every part of the specification not built yet, are listed in `signoff/pending`, which
-CI prints.
+The drawn core passes DRC and LVS, and its planted fault (the deep n-well left out) is caught by
+LVS. The real-number model, the logic bench and the flow of pa_ctrl are not built yet, so their rows
+are not measured. The planted circuit fault (the replica's source on VSS) is caught by function_tt.
+The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
+attempts behind them are in `doc/design_notes.rst`.
 
 ## The drawn core
 
