@@ -114,6 +114,14 @@ A stronger drive at ss_hot overstresses the gate at ff_cold
    current-limited driver scales its swing the same way at both ends. The driver is 66 um, and
    am_pm at ss_hot stays open.
 
+Wider switch-gate clamps cost AM-PM at ss_hot
+   In test mode the transformer drives the clamped switch gate from a low impedance, so the carrier
+   that reaches the gated driver leaves 0.1 to 0.17 V on the gate, and modes read -39.9 dBm at RFOUT
+   at ss_hot against -45.5 dBm. Clamps of 180 um in place of 60 um read -46.6 dBm, but their drain
+   capacitance on both ends of the secondary took linearity at ss_hot from 12.4 to 15.6 degrees of
+   AM-PM, from 0.56 to 1.64 dB of AM-AM and from 12.70 to 12.27 dBm, so they were returned and
+   test_mode_output stays open.
+
 Carrier detector
 ----------------
 
@@ -315,3 +323,9 @@ The extracted core slowed every whole-circuit testbench
 The core testbench overdrove the switch gate
    A square wave of twice VDRV into the transformer primary drove the switch gate to 2.9 V. At
    0.9 VDRV the gate peaks at 1.76 V at tt, as the driver gives it.
+
+The replica fault stopped being caught once the core was drawn
+   The fault patches the schematic, while the whole circuit simulates the layout, which the patch
+   did not change. signoff then refused the extraction as no longer matching the schematic, which
+   is an error, not a catch. The fault now rebuilds the layout and its extraction from the patched
+   schematic, as a designer's slip would reach both.

@@ -347,16 +347,24 @@ proc measure::bandwidth {rows} {
     if {$reference <= 0.0} {
         error "measure: no response at the first tone"
     }
-    set limit [expr {$reference / sqrt(2.0)}]
+    set crossing [falls_through $rows [expr {$reference / sqrt(2.0)}]]
+    if {$crossing ne ""} {
+        return [list $crossing crossed]
+    }
+    return [list [lindex $rows end 0] above]
+}
+
+# Frequency where a {frequency gain} sequence first falls through a level, log-interpolated
+proc measure::falls_through {rows limit} {
     for {set i 1} {$i < [llength $rows]} {incr i} {
         lassign [lindex $rows [expr {$i - 1}]] fa ga
         lassign [lindex $rows $i] fb gb
         if {$ga >= $limit && $gb < $limit} {
             set share [expr {log($ga / $limit) / log($ga / $gb)}]
-            return [list [expr {exp(log($fa) + $share * (log($fb) - log($fa)))}] crossed]
+            return [expr {exp(log($fa) + $share * (log($fb) - log($fa)))}]
         }
     }
-    return [list [lindex $rows end 0] above]
+    return ""
 }
 
 # Time after start until x stays within a fraction of its final value
@@ -473,13 +481,9 @@ proc measure::closed_loop_bandwidth {rows dc_gain fraction} {
         error "measure: closed-loop gain $first at [lindex $rows 0 0] Hz is far from its DC value $dc_gain"
     }
     set limit [expr {$dc_gain / sqrt(2.0)}]
-    for {set i 1} {$i < [llength $rows]} {incr i} {
-        lassign [lindex $rows [expr {$i - 1}]] fa ga
-        lassign [lindex $rows $i] fb gb
-        if {$ga >= $limit && $gb < $limit} {
-            set share [expr {log($ga / $limit) / log($ga / $gb)}]
-            return [list [expr {exp(log($fa) + $share * (log($fb) - log($fa)))}] crossed]
-        }
+    set crossing [falls_through $rows $limit]
+    if {$crossing ne ""} {
+        return [list $crossing crossed]
     }
     if {$first < $limit} {
         return [list [lindex $rows 0 0] below]

@@ -87,7 +87,10 @@ The drawn core passes DRC and LVS, and its planted fault (the deep n-well left o
 LVS. The real-number model, the logic bench and the flow of pa_ctrl are not built yet, so their rows
 are not measured. The planted circuit fault (the replica's source on VSS) is caught by function_tt.
 The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
-attempts behind them are in `doc/design_notes.rst`.
+attempts behind them are in `doc/design_notes.rst`. The shortest bench of each block was also run
+once at the crossings of the specification's ranges (`make crossings`). Its record,
+`doc/crossings.rst`, keeps what each run printed, the misses and the runs that timed out while the
+machine was busy with other simulations, and the misses are listed in `signoff/pending`.
 
 ## The drawn core
 
