@@ -7,9 +7,9 @@ interstage transformer. An amplitude modulator sets the stage supply VDDE to twi
 output amplitude follows the envelope. A self-biased control circuit holds the cascode gate one
 threshold above VDDE, which keeps the switch node near VDDE at every envelope level, and a
 neutralising capacitor fed from the transformer's antiphase end cancels the drive that leaks through
-the switch's gate-drain capacitance. Together they hold AM-PM to 3 degrees at tt from 10% to 100%
-envelope on the drawn core, and to 7.5 degrees at ss_hot, where the row is still open (see the
-results). The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
+the switch's gate-drain capacitance. With the drawn core, AM-PM from 10% to 100% envelope reads
+3.2 degrees at tt and 2.6 at best, but 12.4 degrees at ss_hot, where the 5 degree row is still open
+(see the results). The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
 Stage" (Tsou, Wuen and Wen), sections 2 to 4.
 
 ```
@@ -99,8 +99,8 @@ ce_core (switch, cascode, replicas, control circuit, CN and gate bypass) is draw
 that xschem writes, so the drawing follows the schematic. The devices stand in one column, each
 transistor whose body is not VSS in a deep n-well of its own with an n-well ring on VDD33, and every
 terminal reaches its net's metal3 trunk on a metal2 branch. The gate bypass is 14 MIM units of
-30 um, the largest that the generator draws. The drain, switch node, supplies and drive have 2 um
-branches and 3 um trunks. The replicas stand in wells of their own beside the cascode rather than
+30 um, the largest that the generator draws. The drain, switch node, supplies and drive run on
+buses up to 2 um wide and 3 um trunks. The replicas stand in wells of their own beside the cascode rather than
 among its fingers, because each body is tied to its own source.
 
 ![ce_core layout](doc/ce_core_layout.png)
