@@ -20,7 +20,6 @@ namespace eval core {
     variable branches {}
     variable devices {}
     variable capacitors {}
-    variable ports {DRAIN GSW GSWB VDDE VG EN_CTRL IB_CTRL VDD33 VSS}
 
     # Nets that carry the stage current or the drive get wide metal
     variable wide {SW DRAIN VSS GSW GSWB VDDE}
