@@ -13,9 +13,7 @@
 * Envelope at its level with 10 mV tones for the closed-loop response
 * Every tone here and in the probe is an odd multiple of 5 MHz, so no sum or difference
 * of two tones lands on a third, and the 200 ns window holds whole periods of each.
-* Third-order products still land on other tones. The third harmonic of the 5 MHz tone
-* reads the 15 MHz loop gain about 2 dB high, and smaller tones here only moved the error
-* into the closed-loop readings.
+* Third-order products still land on other tones.
 venv env_s env_1 dc {0.8*level}
 venv_5 env_1 env_2 sin(0 10m 5meg)
 venv_25 env_2 env_3 sin(0 10m 25meg)

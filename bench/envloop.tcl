@@ -39,8 +39,8 @@ if {[run::window $windows carrier] > 0.0} {
     run::figure fb_carrier_mv [expr {$carrier_pp * 1e3}]
 }
 
-# Loop gain at the injected tones
-set rows [measure::loop_gain $times $fb [measure::column $table v(xpa.xenv.fbdiv)] $loop_tones $start $span dft_detrended]
+# Loop gain at the injected tones, fitted together with the ENV tones
+set rows [measure::loop_gain_fit $times $fb [measure::column $table v(xpa.xenv.fbdiv)] $loop_tones $env_tones $start $span]
 foreach row $rows {
     puts [format "envloop: loop gain at %5.1f MHz %7.2f dB %7.1f deg" [expr {[lindex $row 0] / 1e6}] [expr {20 * log10([lindex $row 1])}] [lindex $row 2]]
 }
@@ -56,9 +56,13 @@ run::figure pm_deg $margin
 # Closed-loop response from the ENV pin to VDDE
 set responses {}
 set envelope [measure::column $table v(env)]
-foreach frequency $env_tones cycles [measure::whole_cycles $span $env_tones] {
-    lassign [measure::dft_detrended $times $envelope $frequency $start $cycles] input
-    lassign [measure::dft_detrended $times $vdde $frequency $start $cycles] output
+set every_tone [concat $env_tones $loop_tones]
+set inputs [measure::tone_fit $times $envelope $every_tone $start $span]
+set outputs [measure::tone_fit $times $vdde $every_tone $start $span]
+set last [expr {[llength $env_tones] - 1}]
+foreach frequency $env_tones input [lrange $inputs 0 $last] output [lrange $outputs 0 $last] {
+    lassign $input input
+    lassign $output output
     lappend responses [list $frequency [expr {$output / $input}]]
     puts [format "envloop: VDDE/ENV at %5.1f MHz %6.3f" [expr {$frequency / 1e6}] [expr {$output / $input}]]
 }

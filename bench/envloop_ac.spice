@@ -40,11 +40,12 @@ rrf rfin 0 50
 * the blocks of the envelope loop and its loads, as in arbrix_pa
 xbias ibias en_bias ib_amp ib_ctrl ib_drv ib_det vdd18 0 bias
 xenv env vdde en_mod dummy ib_amp vdd33 vpa33 0 envmod
-xdrv rfin gsw en_drv drive ib_drv vdrv 0 gin drvnet
-xcore drain gsw vdde vg en_ctrl ib_ctrl vdd33 0 ce_core
+xdrv rfin gsw gswb en_drv drive ib_drv vdrv 0 gin drvnet
+xcore drain gsw gswb vdde vg en_ctrl ib_ctrl vdd33 0 ce_core
 xout drain vdde rfout 0 outnet
 xbus vdde vg atb atb_vdde atb_vg vdd33 0 testbus
 cw_gsw gsw 0 30f
+cw_gswb gswb 0 30f
 cw_drain drain 0 40f
 cw_vg vg 0 20f
 cw_atb atb 0 50f

@@ -200,11 +200,16 @@ The 5 MHz closed-loop tone read a drift
    tone, which read 1.09 to 1.59 against 2. The DFT now fits a straight line together with the
    tone, and the tone reads 1.96 to 2.17.
 
-The loop-gain methods disagree at the lowest tone
-   In test mode the transient method reads 2.2 dB more than the AC analysis at 15 MHz, because the
-   third harmonic of the 5 MHz reference tone on ENV lands on that probe tone. With the reference
-   at 4 mV the tones agree, but the 5 MHz closed-loop reading then rises to 2.4 to 2.7 against 2.
-   The record in ``doc/envloop_agreement.txt`` keeps the miss.
+The loop-gain methods disagreed at the lowest tone
+   In test mode the transient method read 2.2 dB more than the AC analysis at 15 MHz and 6.5
+   degrees off at 155 MHz. The third harmonic of the 5 MHz reference tone was blamed first, and
+   four changes of the tones (listed under "Rows still missed" below) moved the error without
+   removing it. The cause was the measurement. Each tone was fitted alone together with a straight
+   line, and the line is not orthogonal to a sine, so the 10 mV reference at 5 MHz leaked 22% of
+   its amplitude into the 15 MHz reading through the fitted slope. Every tone present is now fitted
+   together with the line (``measure::tone_fit``), and the two methods agree within 0.29 dB and
+   2.1 degrees at both levels (``make envloop_agreement``). The AC deck had also fallen behind the
+   core's ports and is brought up to date.
 
 Offset of the folded cascode
    The folding sinks and the output mirror add about 1.8 mV and 1.3 mV of offset to the input
@@ -329,3 +334,57 @@ The replica fault stopped being caught once the core was drawn
    did not change. signoff then refused the extraction as no longer matching the schematic, which
    is an error, not a catch. The fault now rebuilds the layout and its extraction from the patched
    schematic, as a designer's slip would reach both.
+
+Rows still missed
+-----------------
+
+Each attempt below names what was tried and the figure it gave. The testbench is the row's own
+whole-circuit testbench unless a block testbench is named. A row that stays missed after three
+attempts stands in ``signoff/pending`` with its best figure.
+
+am_pm at ss_hot (at most 5 degrees)
+   1. Driver 60 um with a resistive gate bias, then 66 um with the gate bias from a thick-oxide
+      diode (schematic, before the transformer): 9.33 and 7.51 degrees in linearity at ss_hot.
+   2. Driver 75 um, or the driver bias raised to 250 uA (block testbench of the RF path): 3.5 and
+      3.8 degrees at ss_hot, but the switch gate peaked at 1.94 to 1.95 V at ff_cold against
+      1.85 V. Drivers of 120 and 200 um reached 2.2 to 2.3 V there.
+   3. A voltage-limited driver with a 10 nH primary (block testbench): the ff_cold peak was held,
+      but the resonant secondary moved the gate phase by 26 degrees over the levels.
+   4. A 210 fF MIM from the driver gate to the switch node as neutralisation (block testbench):
+      3.9 degrees at tt, 16 degrees at ss_hot and 38 at ff_cold with the kit's MIM corners.
+
+function_range (18 to 22 dB)
+   1. Replica MR1 at 10 to 15 um, so the cascode gate at 10% sits 0.35 to 0.42 V above a threshold
+      (block testbench): 21.5 to 22.4 dB, but AM-PM 2.8 to 13.6 degrees with the 4 mm cascode and
+      the switch node at 1.90 V at full envelope.
+   2. A 1.4 mm cascode (block testbench): 25.7 dB.
+   3. Cascodes of 2.6 to 4 mm (block testbench): 23.8 to 24.1 dB.
+
+stress_modes (at most 100%)
+   1. A VDDE sink driven from a comparator in the error amplifier (the note "A first VDDE sink was
+      too slow"): 146% at tt against 159%, with a limit cycle in the bang-bang version.
+   2. The VLIM diodes eight times wider, MR2 400 um and 20 pF of MIM on VLIM (block testbench with
+      VDDE stepped from 1.6 V to 3.0 V in 5 ns): the switch node reached 2.51 V with the 2 mm
+      cascode and 2.72 V with the 3.5 mm cascode, against 2.98 V before.
+   3. A 400 um thick-oxide PMOS sink on VLIM with 7 pF (same block testbench): 2.77 V. The 25 pF
+      gate bypass to VDDE must shed about 35 pC within the overshoot's rise, and none of these
+      level sources sinks it at a low enough level.
+
+stress_startup (at most 100%)
+   1. The clamp device of the error amplifier held off while disabled, so the pull-down opens over
+      about 25 ns at enable: 100.7% at tt (VDDE peak 1.96 V) and 107.9% at ff_cold, against 105.7
+      to 107.9% and 112.0 to 113.2% before.
+
+test_mode_output (at most -45.5 dBm)
+   1. Switch-gate clamps of 180 um in place of 60 um: -46.6 dBm at ss_hot, but AM-PM there rose from
+      12.4 to 15.6 degrees, AM-AM from 0.56 to 1.64 dB and the output fell from 12.70 to 12.27 dBm.
+
+Agreement of the loop-gain methods (within 1 dB and 5 degrees), now met
+   1. Every ENV tone at 10 mV: the 15 MHz probe tone reads 2.2 dB over the AC analysis.
+   2. Every ENV tone at 4 mV: 15 MHz within 0.9 dB, but the 5 MHz closed-loop reading rose to 2.68
+      against 2, and the testbench refused it.
+   3. Probe tones at 15, 55 and 135 MHz with the ENV tones at 5, 35, 75 and 115 MHz, all at 4 mV: the
+      5 MHz closed-loop reading was 3.0 to 3.6.
+   4. A parabola fitted with each tone in place of a straight line: worse at both tones.
+   5. Every tone fitted together with the line, the tones at 10 mV as in attempt 1: within 0.29 dB
+      and 2.1 degrees (the note "The loop-gain methods disagreed at the lowest tone").

@@ -187,12 +187,13 @@ is named in ``signoff/pending``.
      - The envelope-loop testbench measured noise: nineteen 1 mV tones against the carrier, a
        margin of 471 degrees at one corner.
      - serious
-     - Five 10 mV tones (15 to 155 MHz) behind the RF filter, windows of whole periods with a
-       straight-line trend fitted out, and a run that fails on a non-monotonic magnitude, a margin
+     - Five 10 mV tones (15 to 155 MHz) behind the RF filter, windows of whole periods with every
+       tone fitted together with a straight-line trend, and a run that fails on a non-monotonic magnitude, a margin
        outside 0 to 180 degrees or a closed-loop gain far from 2. The loop was compensated again
        with a folded-cascode error amplifier and a Miller network across the pass device.
      - envelope_bandwidth, envelope_phase_margin, test_mode_phase_margin (envloop); the AC
-       agreement record ``doc/envloop_agreement.txt`` (``make envloop_agreement``)
+       agreement record ``doc/envloop_agreement.txt`` (``make envloop_agreement``), within
+       0.29 dB and 2.1 degrees of the AC analysis in test mode at tt
    * - R15
      - Output at ss_hot was 12.23 dBm on the schematic against a limit that binds on the extracted
        core.

@@ -355,6 +355,80 @@ test loop-gain-detrended {the loop gain reads through a drift with the detrended
     list [near $magnitude 3.0 0.02] [near $phase -60.0 0.3]
 } -result {1 1}
 
+# Several tones fitted together
+proc two_tones {big small small_phase {drift 0.0}} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {$i * 0.1e-9}]
+        lappend times $time
+        lappend values [expr {$big * sin(2 * $pi * 5e6 * $time)
+                              + $small * cos(2 * $pi * 15e6 * $time + $small_phase * $pi / 180)
+                              + 0.2 + $drift * $time / 400e-9}]
+    }
+    return [list $times $values]
+}
+
+test tone-fit-known {a small tone beside a large one reads true through a drift} -body {
+    lassign [two_tones 0.01 0.001 40.0 0.03] times values
+    lassign [measure::tone_fit $times $values {5e6 15e6} 100e-9 200e-9] large small
+    list [near [lindex $large 0] 0.01 1e-4] [near [lindex $large 1] -90.0 0.5] \
+        [near [lindex $small 0] 0.001 1e-5] [near [lindex $small 1] 40.0 0.5]
+} -result {1 1 1 1}
+
+test tone-fit-leak {fitted alone with the line, the large tone leaks into the small one} -body {
+    lassign [two_tones 0.01 0.001 40.0] times values
+    lassign [measure::dft_detrended $times $values 15e6 100e-9 3] alone
+    expr {abs($alone - 0.001) > 0.5e-3}
+} -result 1
+
+test tone-fit-order {the tones read the same in either order} -body {
+    lassign [two_tones 0.01 0.002 -120.0 0.03] times values
+    lassign [measure::tone_fit $times $values {5e6 15e6} 100e-9 200e-9] first_large first_small
+    lassign [measure::tone_fit $times $values {15e6 5e6} 100e-9 200e-9] second_small second_large
+    list [near [lindex $first_small 0] [lindex $second_small 0] 1e-12] \
+        [near [lindex $first_small 1] [lindex $second_small 1] 1e-9] \
+        [near [lindex $first_small 0] 0.002 2e-5] [near [lindex $first_small 1] -120.0 0.5]
+} -result {1 1 1 1}
+
+test tone-fit-part-cycle {a tone without whole periods in the window is refused} -body {
+    lassign [two_tones 0.01 0.001 0.0] times values
+    measure::tone_fit $times $values {5e6 12e6} 100e-9 200e-9
+} -returnCodes error -match glob -result {*whole number of cycles of 12e6 Hz*}
+
+test tone-fit-twice {a tone named twice is refused} -body {
+    lassign [two_tones 0.01 0.001 0.0] times values
+    measure::tone_fit $times $values {5e6 15e6 5e6} 100e-9 200e-9
+} -returnCodes error -match glob -result {*same tone twice*}
+
+test tone-fit-empty {no tone is refused} -body {
+    measure::tone_fit {0 1 2} {0 1 0} {} 0 2
+} -returnCodes error -match glob -result {*at least one tone*}
+
+test tone-fit-outside {a window past the data is refused} -body {
+    lassign [two_tones 0.01 0.001 0.0] times values
+    measure::tone_fit $times $values {5e6 15e6} 300e-9 200e-9
+} -returnCodes error -match glob -result {*outside the data*}
+
+test loop-gain-fit-known {the loop gain at a probe tone reads true beside a large reference tone} -body {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set forward {}
+    set return {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {$i * 0.1e-9}]
+        set reference [expr {0.01 * sin(2 * $pi * 5e6 * $time) + 0.02 * $time / 400e-9}]
+        lappend times $time
+        lappend forward [expr {0.002 * cos(2 * $pi * 15e6 * $time) + $reference}]
+        lappend return [expr {-1.5 * 0.002 * cos(2 * $pi * 15e6 * $time + 30.0 * $pi / 180) + $reference}]
+    }
+    set fitted [lindex [measure::loop_gain_fit $times $forward $return {15e6} {5e6} 100e-9 200e-9] 0]
+    set alone [lindex [measure::loop_gain $times $forward $return {15e6} 100e-9 200e-9 dft_detrended] 0]
+    list [near [lindex $fitted 1] 1.5 0.01] [near [lindex $fitted 2] 30.0 0.5] \
+        [expr {abs([lindex $alone 1] - 1.5) > 0.1}]
+} -result {1 1 1}
+
 # Band excursions
 test band-excursion-known {a step overshoot is read against its band and a droop against its target} -body {
     set times {}

@@ -156,33 +156,65 @@ proc measure::offset_time {center t} {
 }
 
 # As dft, fitted together with a straight line over the window
-# A slow settling tail would otherwise leak into the lowest tones. The line and
-# the tone are not orthogonal, so the three coefficients are solved together.
 proc measure::dft_detrended {times values frequency t0 cycles} {
-    variable pi
     if {$frequency <= 0 || $cycles < 1 || $cycles != int($cycles)} {
         error "measure: dft needs a positive frequency and a whole number of cycles"
     }
-    set t1 [expr {$t0 + $cycles / double($frequency)}]
+    return [lindex [tone_fit $times $values [list $frequency] $t0 [expr {$cycles / double($frequency)}]] 0]
+}
+
+# Amplitude and phase of several tones, fitted together with a straight line
+# A slow settling tail would otherwise leak into the lowest tones. The line is not
+# orthogonal to any tone, so a large tone fitted alone with the line leaks into the
+# others through it (a 5 MHz tone puts 22% of itself into the 15 MHz reading over
+# 200 ns). Every tone present in the signal must therefore be in the list. Over a
+# window of whole periods of each, the tones are orthogonal to one another and to
+# the constant, and only the slope couples them.
+proc measure::tone_fit {times values frequencies t0 span} {
+    variable pi
+    if {[llength $frequencies] == 0} {
+        error "measure: tone_fit needs at least one tone"
+    }
+    if {[llength [lsort -unique -real $frequencies]] != [llength $frequencies]} {
+        error "measure: tone_fit was given the same tone twice"
+    }
+    set t1 [expr {$t0 + $span}]
     set center [expr {0.5 * ($t0 + $t1)}]
-    set span [expr {$t1 - $t0}]
-    set omega [expr {2.0 * $pi * $frequency}]
-
-    # Project the data on the ramp, cosine and sine
-    set p_ramp [integrate $times $values $t0 $t1 [list measure::offset_time $center]]
-    set p_cos [integrate $times $values $t0 $t1 [list measure::cosine $omega]]
-    set p_sin [integrate $times $values $t0 $t1 [list measure::sine $omega]]
-
-    # Solve with the exact cross terms of whole periods
-    set ramp_sine [expr {-$span * (($cycles % 2) ? -1.0 : 1.0) / $omega}]
-    set g_cos [expr {-sin($omega * $center) * $ramp_sine}]
-    set g_sin [expr {cos($omega * $center) * $ramp_sine}]
     set half [expr {$span / 2.0}]
-    set slope [expr {($p_ramp - ($g_cos * $p_cos + $g_sin * $p_sin) / $half)
-                     / ($span ** 3 / 12.0 - ($g_cos ** 2 + $g_sin ** 2) / $half)}]
-    set in_phase [expr {($p_cos - $g_cos * $slope) / $half}]
-    set quadrature [expr {($p_sin - $g_sin * $slope) / $half}]
-    return [list [expr {hypot($in_phase, $quadrature)}] [expr {atan2(-$quadrature, $in_phase) * 180.0 / $pi}]]
+
+    # Project the data on the ramp and on each cosine and sine
+    set p_ramp [integrate $times $values $t0 $t1 [list measure::offset_time $center]]
+    set numerator $p_ramp
+    set denominator [expr {$span ** 3 / 12.0}]
+    set terms {}
+    foreach frequency $frequencies {
+        set cycles [expr {round($span * $frequency)}]
+        if {$frequency <= 0 || $cycles < 1 || abs($cycles - $span * $frequency) > 1e-6} {
+            error "measure: the window holds no whole number of cycles of $frequency Hz"
+        }
+        set omega [expr {2.0 * $pi * $frequency}]
+        set p_cos [integrate $times $values $t0 $t1 [list measure::cosine $omega]]
+        set p_sin [integrate $times $values $t0 $t1 [list measure::sine $omega]]
+
+        # Exact cross terms of the ramp with whole periods
+        set ramp_sine [expr {-$span * (($cycles % 2) ? -1.0 : 1.0) / $omega}]
+        set g_cos [expr {-sin($omega * $center) * $ramp_sine}]
+        set g_sin [expr {cos($omega * $center) * $ramp_sine}]
+        set numerator [expr {$numerator - ($g_cos * $p_cos + $g_sin * $p_sin) / $half}]
+        set denominator [expr {$denominator - ($g_cos ** 2 + $g_sin ** 2) / $half}]
+        lappend terms [list $p_cos $p_sin $g_cos $g_sin]
+    }
+
+    # Solve for the slope, then each tone
+    set slope [expr {$numerator / $denominator}]
+    set result {}
+    foreach term $terms {
+        lassign $term p_cos p_sin g_cos g_sin
+        set in_phase [expr {($p_cos - $g_cos * $slope) / $half}]
+        set quadrature [expr {($p_sin - $g_sin * $slope) / $half}]
+        lappend result [list [expr {hypot($in_phase, $quadrature)}] [expr {atan2(-$quadrature, $in_phase) * 180.0 / $pi}]]
+    }
+    return $result
 }
 
 # Wrap an angle into (-180, 180]
@@ -300,14 +332,33 @@ proc measure::dbm {amplitude resistance} {
 
 # Loop gain T = -return/forward at each tone, as {frequency magnitude phase}
 proc measure::loop_gain {times forward return frequencies t0 span {transform dft}} {
-    set rows {}
+    set forward_tones {}
+    set return_tones {}
     foreach frequency $frequencies {
         set cycles [expr {round($span * $frequency)}]
         if {abs($cycles - $span * $frequency) > 1e-6} {
             error "measure: the window holds no whole number of cycles of $frequency Hz"
         }
-        lassign [measure::$transform $times $forward $frequency $t0 $cycles] forward_amplitude forward_phase
-        lassign [measure::$transform $times $return $frequency $t0 $cycles] return_amplitude return_phase
+        lappend forward_tones [measure::$transform $times $forward $frequency $t0 $cycles]
+        lappend return_tones [measure::$transform $times $return $frequency $t0 $cycles]
+    }
+    return [gain_rows $frequencies $forward_tones $return_tones]
+}
+
+# As loop_gain, with the probe tones and every other tone present fitted together
+proc measure::loop_gain_fit {times forward return frequencies others t0 span} {
+    set count [llength $frequencies]
+    set all [concat $frequencies $others]
+    set forward_tones [lrange [tone_fit $times $forward $all $t0 $span] 0 [expr {$count - 1}]]
+    set return_tones [lrange [tone_fit $times $return $all $t0 $span] 0 [expr {$count - 1}]]
+    return [gain_rows $frequencies $forward_tones $return_tones]
+}
+
+proc measure::gain_rows {frequencies forward_tones return_tones} {
+    set rows {}
+    foreach frequency $frequencies forward $forward_tones return $return_tones {
+        lassign $forward forward_amplitude forward_phase
+        lassign $return return_amplitude return_phase
         if {$forward_amplitude == 0.0} {
             error "measure: no injected tone at $frequency Hz"
         }
