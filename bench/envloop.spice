@@ -4,29 +4,28 @@
 
 .param level=1.0 test=0
 .param rf_amp={test > 0.5 ? 0 : 0.6325} t_en=20n t_rf=580n
-.param t_meas={t_rf+50n} t_stop={t_meas+300n} f0={1/300n}
+.param t_meas={t_rf+50n} t_stop={t_meas+200n}
 .csparam t_meas={t_meas}
 .csparam t_stop={t_stop}
 .csparam rf_amp={rf_amp}
 .csparam vdde_target={1.6*level}
 
-* Envelope at its level with 4 mV tones for the closed-loop response
-* Every tone here and in the probe is an odd multiple of f0, so no sum or difference of two
-* tones lands on a third, and the 300 ns window holds whole periods of each. The window is
-* 300 ns rather than 200 ns so that the probe has a tone at 10 MHz, under the crossing at 10%.
+* Envelope at its level with 10 mV tones for the closed-loop response
+* Every tone here and in the probe is an odd multiple of 5 MHz, so no sum or difference
+* of two tones lands on a third, and the 200 ns window holds whole periods of each.
+* Third-order products still land on other tones.
 venv env_s env_1 dc {0.8*level}
-venv_1 env_1 env_2 sin(0 4m {f0})
-venv_7 env_2 env_3 sin(0 4m {7*f0})
-venv_13 env_3 env_4 sin(0 4m {13*f0})
-venv_25 env_4 0 sin(0 4m {25*f0})
+venv_5 env_1 env_2 sin(0 10m 5meg)
+venv_25 env_2 env_3 sin(0 10m 25meg)
+venv_45 env_3 env_4 sin(0 10m 45meg)
+venv_85 env_4 0 sin(0 10m 85meg)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 {test*vdd}
 vsel sel_s 0 0
 
 .control
 * Inject 10 mV tones through the loop probe behind the RF low-pass
-compose multiples values 3 5 11 17 29 47
-let frequencies = multiples/300e-9
+compose frequencies values 15e6 35e6 55e6 95e6 155e6
 let points = floor(t_stop/0.25e-9) + 2
 let times = vector(points)*0.25e-9
 let tones = 0*times

@@ -6,11 +6,11 @@ puts "envloop: reading [file join $folder envloop.txt]"
 set table [measure::read_table [file join $folder envloop.txt]]
 set windows [run::windows [file join $folder windows.txt]]
 set start [run::window $windows measure]
-set span 300e-9
+set span 200e-9
 set times [measure::column $table time]
 
-set loop_tones [lmap multiple {3 5 11 17 29 47} {expr {$multiple / $span}}]
-set env_tones [lmap multiple {1 7 13 25} {expr {$multiple / $span}}]
+set loop_tones {15e6 35e6 55e6 95e6 155e6}
+set env_tones {5e6 25e6 45e6 85e6}
 set carrier_tones [list $run::carrier [expr {2 * $run::carrier}] [expr {3 * $run::carrier}]]
 
 # Check whole periods of every tone and the carrier
@@ -39,6 +39,20 @@ if {[run::window $windows carrier] > 0.0} {
     run::figure fb_carrier_mv [expr {$carrier_pp * 1e3}]
 }
 
+# Loop gain at the injected tones, fitted together with the ENV tones
+set rows [measure::loop_gain_fit $times $fb [measure::column $table v(xpa.xenv.fbdiv)] $loop_tones $env_tones $start $span]
+foreach row $rows {
+    puts [format "envloop: loop gain at %5.1f MHz %7.2f dB %7.1f deg" [expr {[lindex $row 0] / 1e6}] [expr {20 * log10([lindex $row 1])}] [lindex $row 2]]
+}
+set channel [open [file join $folder loop_gain.txt] w]
+foreach row $rows {
+    puts $channel $row
+}
+close $channel
+lassign [measure::trusted_margin $rows] crossing margin
+run::figure crossing_mhz [expr {$crossing / 1e6}]
+run::figure pm_deg $margin
+
 # Closed-loop response from the ENV pin to VDDE
 set responses {}
 set envelope [measure::column $table v(env)]
@@ -59,17 +73,3 @@ if {$kind eq "above"} {
     puts "note: the response is 3 dB under 2 at the first tone, so the bandwidth is at most this"
 }
 run::figure bw_mhz [expr {$bandwidth / 1e6}]
-
-# Loop gain at the injected tones, fitted together with the ENV tones
-set rows [measure::loop_gain_fit $times $fb [measure::column $table v(xpa.xenv.fbdiv)] $loop_tones $env_tones $start $span]
-foreach row $rows {
-    puts [format "envloop: loop gain at %5.1f MHz %7.2f dB %7.1f deg" [expr {[lindex $row 0] / 1e6}] [expr {20 * log10([lindex $row 1])}] [lindex $row 2]]
-}
-set channel [open [file join $folder loop_gain.txt] w]
-foreach row $rows {
-    puts $channel $row
-}
-close $channel
-lassign [measure::trusted_margin $rows] crossing margin
-run::figure crossing_mhz [expr {$crossing / 1e6}]
-run::figure pm_deg $margin

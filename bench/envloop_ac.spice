@@ -62,9 +62,9 @@ option numdgt=12
 set wr_singlescale
 set wr_vecnames
 
-* Sweep on the 3.33 MHz grid of the transient tones, voltage injection first
+* Sweep on the 5 MHz grid of the transient tones, voltage injection first
 alter @v.xenv.vprobe[acmag] = 1
-ac lin 150 3.33333333333e6 500e6
+ac lin 100 5e6 500e6
 let fb_re = real(v(xenv.fb))
 let fb_im = imag(v(xenv.fb))
 let fbdiv_re = real(v(xenv.fbdiv))
@@ -74,7 +74,7 @@ wrdata ac_voltage.txt fb_re fb_im fbdiv_re fbdiv_im
 * Repeat with current injection, for the double-injection loop gain
 alter @v.xenv.vprobe[acmag] = 0
 alter @iinject[acmag] = 1
-ac lin 150 3.33333333333e6 500e6
+ac lin 100 5e6 500e6
 let probe_re = real(i(v.xenv.vprobe))
 let probe_im = imag(i(v.xenv.vprobe))
 let amplifier_re = 1 + probe_re

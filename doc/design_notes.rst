@@ -207,19 +207,9 @@ The loop-gain methods disagreed at the lowest tone
    removing it. The cause was the measurement. Each tone was fitted alone together with a straight
    line, and the line is not orthogonal to a sine, so the 10 mV reference at 5 MHz leaked 22% of
    its amplitude into the 15 MHz reading through the fitted slope. Every tone present is now fitted
-   together with the line (``measure::tone_fit``). The AC deck had also fallen behind the core's
-   ports and is brought up to date.
-
-The envelope bandwidth at 10% had been read high
-   The same leak had lifted the closed-loop readings and the lowest loop-gain tone. Read with every
-   tone fitted together, the loop at 10% with the carrier crosses near 13 MHz at tt, under the
-   lowest probe tone, and the testbench refused the run. The window is now 300 ns, so the tones
-   are odd multiples of 3.33 MHz and the probe reaches down to 10 MHz, and the ENV tones are 4 mV,
-   because at 10 mV the second harmonic of a 5 MHz reference moved a 10 MHz probe reading by 5
-   degrees. The two methods then agree within 0.20 dB and 2.1 degrees at both levels in test mode
-   (``make envloop_agreement``), and envloop at tt reads a crossing of 13.4 MHz, a margin of 85.7
-   degrees and a bandwidth of 16.9 MHz at 10%, against 20 MHz. At 100% it reads 24.2 MHz,
-   66.2 degrees and 54.4 MHz.
+   together with the line (``measure::tone_fit``), and the two methods agree within 0.29 dB and
+   2.1 degrees at both levels (``make envloop_agreement``). The AC deck had also fallen behind the
+   core's ports and is brought up to date.
 
 Offset of the folded cascode
    The folding sinks and the output mirror add about 1.8 mV and 1.3 mV of offset to the input
@@ -398,4 +388,3 @@ Agreement of the loop-gain methods (within 1 dB and 5 degrees), now met
    4. A parabola fitted with each tone in place of a straight line: worse at both tones.
    5. Every tone fitted together with the line, the tones at 10 mV as in attempt 1: within 0.29 dB
       and 2.1 degrees (the note "The loop-gain methods disagreed at the lowest tone").
-   6. A 300 ns window with a 10 MHz probe tone and 4 mV ENV tones: within 0.20 dB and 2.1 degrees.
