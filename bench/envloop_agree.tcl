@@ -137,7 +137,7 @@ foreach level $levels {
     lappend lines "Level $level, test mode, tt"
     lappend lines [format "%9s  %17s  %17s  %15s  %17s" "Tone" "Transient" "AC, same probe" "Difference" "AC, two probes"]
     foreach row_t $transient row_a $ac_voltage row_d $differences row_l $ac_loop {
-        lappend lines [format "%5.0f MHz  %7.2f dB %6.1f deg  %7.2f dB %6.1f deg  %5.2f dB %5.1f deg  %7.2f dB %6.1f deg" \
+        lappend lines [format "%5.1f MHz  %7.2f dB %6.1f deg  %7.2f dB %6.1f deg  %5.2f dB %5.1f deg  %7.2f dB %6.1f deg" \
             [expr {[lindex $row_t 0] / 1e6}] \
             [expr {20 * log10([lindex $row_t 1])}] [lindex $row_t 2] \
             [expr {20 * log10([lindex $row_a 1])}] [lindex $row_a 2] \

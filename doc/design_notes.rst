@@ -207,9 +207,20 @@ The loop-gain methods disagreed at the lowest tone
    removing it. The cause was the measurement. Each tone was fitted alone together with a straight
    line, and the line is not orthogonal to a sine, so the 10 mV reference at 5 MHz leaked 22% of
    its amplitude into the 15 MHz reading through the fitted slope. Every tone present is now fitted
-   together with the line (``measure::tone_fit``), and the two methods agree within 0.29 dB and
-   2.1 degrees at both levels (``make envloop_agreement``). The AC deck had also fallen behind the
+   together with the line (``measure::tone_fit``), and the methods agree within 0.29 dB and 2.1
+   degrees at both levels (``make envloop_agreement``). The AC deck had also fallen behind the
    core's ports and is brought up to date.
+
+The envelope bandwidth at 10% had been read high
+   The same leak had lifted the closed-loop readings and the lowest loop-gain tone. Read with every
+   tone fitted together, the loop at 10% with the carrier crosses near 13 MHz at tt, under the
+   lowest probe tone of 15 MHz, and the testbench refuses the run. A 300 ns window with a 10 MHz
+   probe tone and 4 mV ENV tones read it (crossing 13.4 MHz, margin 85.7 degrees, bandwidth
+   16.9 MHz against 20 MHz) and agreed with the AC analysis within 0.20 dB and 2.1 degrees, but it
+   made each run half again as long, past 4 minutes at ff_cold on a busy machine, and its smaller
+   ENV tones read the settling tail of VDDE at ss_hot as closed-loop gain (7.4 at 3.3 MHz). The
+   200 ns window and 10 mV tones stay, and the loop must cross above 15 MHz at 10%, as a 20 MHz
+   bandwidth needs anyway.
 
 Offset of the folded cascode
    The folding sinks and the output mirror add about 1.8 mV and 1.3 mV of offset to the input
