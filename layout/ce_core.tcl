@@ -349,6 +349,43 @@ set ordered [lsort -command {apply {{a b} {
     return [string compare $key_a $key_b]
 }}} $core::devices]
 
+# Place the replicas between the two halves of the cascode, so that a gradient along the
+# column moves their thresholds as it moves the cascode's
+set widths {}
+foreach device $ordered {
+    if {[dict get $device model] eq "sky130_fd_pr__nfet_g5v0d10v5" && [dict get $device body] ne "VSS"} {
+        dict incr widths [dict get $device body] [expr {int([dict get $device w])}]
+    }
+}
+set cascode_body [lindex [lsort -stride 2 -index 1 -integer -decreasing $widths] 0]
+set cascode {}
+foreach device $ordered {
+    if {[dict get $device body] eq $cascode_body} {
+        lappend cascode $device
+    }
+}
+set cascode_gate [dict get [lindex $cascode 0] gate]
+set replicas {}
+set before {}
+set after {}
+set seen_cascode 0
+foreach device $ordered {
+    set body [dict get $device body]
+    if {$body eq $cascode_body} {
+        set seen_cascode 1
+    } elseif {$body ne "VSS" && [dict get $device gate] eq $cascode_gate
+              && [dict get $device model] eq "sky130_fd_pr__nfet_g5v0d10v5"} {
+        lappend replicas $device
+    } elseif {$seen_cascode} {
+        lappend after $device
+    } else {
+        lappend before $device
+    }
+}
+set half [expr {[llength $cascode] / 2}]
+set ordered [concat $before [lrange $cascode 0 [expr {$half - 1}]] $replicas [lrange $cascode $half end] $after]
+puts "layout: replicas [lmap device $replicas {dict get $device name}] between the cascode halves"
+
 # Collect the nets, wide ones nearest the devices
 set nets {}
 foreach device $ordered {

@@ -100,8 +100,10 @@ that xschem writes, so the drawing follows the schematic. The devices stand in o
 transistor whose body is not VSS in a deep n-well of its own with an n-well ring on VDD33, and every
 terminal reaches its net's metal3 trunk on a metal2 branch. The gate bypass is 14 MIM units of
 30 um, the largest that the generator draws. The drain, switch node, supplies and drive run on
-buses up to 2 um wide and 3 um trunks. The replicas stand in wells of their own beside the cascode rather than
-among its fingers, because each body is tied to its own source.
+buses up to 2 um wide and 3 um trunks. The replicas stand between the two halves of the cascode, so that a
+gradient along the column moves their thresholds as it moves the cascode's. Each stands in a well
+of its own, because each body is tied to its own source, and no dummy fingers are drawn, because
+the generator draws each device as a block of its own.
 
 ![ce_core layout](doc/ce_core_layout.png)
 
