@@ -149,6 +149,15 @@ shows it, and the ones that held are listed here.
      - The modes testbench keeps the 0 dBm carrier on through test mode and reads the switch-gate
        peak and the carrier at RFOUT.
      - test_mode_gate and test_mode_output (modes, every corner)
+   * - S6
+     - The plan puts the cascode and its replicas in one isolated p-well with their bodies tied to
+       source, and the replicas among the cascode's fingers. The cascode's source is the switch
+       node and the replicas' sources are VDDE and the 1.7 V limit, so one well cannot hold all
+       three.
+     - minor
+     - Each body has its own deep n-well, and the replica wells stand between the two halves of
+       the cascode in the column, so a gradient along it moves the thresholds alike.
+     - LVS of ce_core (signoff/ce_core.toml); the layout picture in the README
 
 Review of the first build
 -------------------------
