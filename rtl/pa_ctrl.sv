@@ -46,6 +46,7 @@ module pa_ctrl #(
     logic       sel_vg;
     logic       bias_next;
     logic       supply_next;
+    logic       ctrl_next;
     logic       drive_next;
     logic       dummy_next;
     logic       ready_next;
@@ -103,19 +104,26 @@ module pa_ctrl #(
     end
 
     // Decode the enables of the next step
+    // The dummy load and the drive change on the same clock at test entry and exit,
+    // because the supply loop cannot follow a load that is doubled or missing for a clock.
     always_comb begin
         {bias_next, supply_next, drive_next, dummy_next, ready_next} = '0;
         case (next)
             BIAS:       bias_next = 1'b1;
             SETTLE:     {bias_next, supply_next, dummy_next} = '1;
-            DRIVE:      {bias_next, supply_next, drive_next, dummy_next} = '1;
+            DRIVE:      {bias_next, supply_next, drive_next} = '1;
             RUN:        {bias_next, supply_next, drive_next, ready_next} = '1;
-            TEST_ENTRY: {bias_next, supply_next, drive_next, dummy_next, ready_next} = '1;
+            TEST_ENTRY: {bias_next, supply_next, drive_next, ready_next} = '1;
             TEST:       {bias_next, supply_next, dummy_next, ready_next} = '1;
-            TEST_EXIT:  {bias_next, supply_next, drive_next, dummy_next, ready_next} = '1;
+            TEST_EXIT:  {bias_next, supply_next, drive_next, ready_next} = '1;
             default:    ;
         endcase
     end
+
+    // Enable the control circuit halfway through the settling wait
+    // Until then the cascode gate stays parked on VDDE, so the overshoot of VDDE at
+    // enable cannot lift the switch node.
+    assign ctrl_next = supply_next && !(next == SETTLE && count < SETTLE_CYCLES / 2);
 
     // Register the outputs
     always_ff @(posedge clk or negedge clear_n) begin
@@ -131,7 +139,7 @@ module pa_ctrl #(
         end else begin
             en_bias  <= bias_next;
             en_mod   <= supply_next;
-            en_ctrl  <= supply_next;
+            en_ctrl  <= ctrl_next;
             en_drv   <= drive_next;
             dummy_on <= dummy_next;
             ready    <= ready_next;

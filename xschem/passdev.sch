@@ -56,12 +56,12 @@ T {CT equals CB plus the filter and amplifier input, so the ratio stays flat} 36
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 450 0 0 {name=CB model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 420 0 1 {name=l29 lab=DIV}
 C {lab_pin.sym} 300 480 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RD W=50 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RD W=62 L=3.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 270 0 1 {name=l31 lab=VDDE}
 C {lab_pin.sym} 600 330 0 1 {name=l32 lab=DL}
 C {lab_pin.sym} 580 300 0 0 {name=l33 lab=VSS}
-T {Dummy load, about 45 ohm with the switch} 660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 450 0 0 {name=MDS L=0.5 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {Dummy load, about 35 ohm with the switch, near the DC resistance of the class-E stage} 660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 450 0 0 {name=MDS L=0.5 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 1 {name=l34 lab=DL}
 C {lab_pin.sym} 580 450 0 0 {name=l35 lab=DG}
 C {lab_pin.sym} 620 480 0 1 {name=l36 lab=VSS}
@@ -105,7 +105,28 @@ C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RDR W=1 L=70 model=res_high_
 C {lab_pin.sym} 1200 270 0 1 {name=l59 lab=DUMMY}
 C {lab_pin.sym} 1200 330 0 1 {name=l60 lab=DG}
 C {lab_pin.sym} 1180 300 0 0 {name=l61 lab=VSS}
-T {About 22 kohm into CDR and the MDS gate, so the dummy load ramps on and off over about 50 ns} 1260 280 0 0 0.2 0.2 {}
+T {About 22 kohm into CDR and the MDS gate, so the dummy load goes out over about 50 ns} 1260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 450 0 0 {name=CDR model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 420 0 1 {name=l62 lab=DG}
 C {lab_pin.sym} 1200 480 0 1 {name=l63 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 300 0 0 {name=MIVP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l64 lab=VPA33}
+C {lab_pin.sym} 1480 300 0 0 {name=l65 lab=DUMMY}
+C {lab_pin.sym} 1520 330 0 1 {name=l66 lab=DUMB}
+C {lab_pin.sym} 1520 300 0 1 {name=l67 lab=VPA33}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 450 0 0 {name=MIVN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 1 {name=l68 lab=DUMB}
+C {lab_pin.sym} 1480 450 0 0 {name=l69 lab=DUMMY}
+C {lab_pin.sym} 1520 480 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1520 450 0 1 {name=l71 lab=VSS}
+T {Inverts DUMMY for the fast pull-up} 1560 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 300 0 0 {name=MPF L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 1 {name=l72 lab=VPA33}
+C {lab_pin.sym} 1780 300 0 0 {name=l73 lab=DUMB}
+C {lab_pin.sym} 1820 330 0 1 {name=l74 lab=DG}
+C {lab_pin.sym} 1820 300 0 1 {name=l75 lab=VPA33}
+T {Turns the dummy load on within 2 to 4 ns, about as fast as the switch-gate clamp stops the stage over the corners, while RDR still lets it go out slowly} 1860 280 0 0 0.2 0.2 {}
+C {capa.sym} 1500 650 0 0 {name=CW3 m=1 value=10f}
+C {lab_pin.sym} 1500 620 0 1 {name=l76 lab=DUMB}
+C {lab_pin.sym} 1500 680 0 1 {name=l77 lab=VSS}
+T {estimated wire load} 1560 630 0 0 0.2 0.2 {}
