@@ -38,23 +38,12 @@ C {lab_pin.sym} 1720 100 0 0 {name=l16 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1760 130 0 1 {name=l17 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 1760 100 0 1 {name=l18 sig_type=std_logic lab=VDDE}
 T {replica on VDDE, 200 uA in 200 um} 1680 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 320 0 0 {name=MR2 L=0.5 W=200 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 320 0 0 {name=MR2 L=0.5 W=800 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l21 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 280 320 0 0 {name=l22 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 320 350 0 1 {name=l23 sig_type=std_logic lab=VLIM}
 C {lab_pin.sym} 320 320 0 1 {name=l24 sig_type=std_logic lab=VLIM}
-T {replica on the 1.7 V limit} 240 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 320 0 0 {name=MD1 L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1040 290 0 1 {name=l27 sig_type=std_logic lab=VLIM}
-C {lab_pin.sym} 1000 320 0 0 {name=l28 sig_type=std_logic lab=VLIM}
-C {lab_pin.sym} 1040 350 0 1 {name=l29 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 1040 320 0 1 {name=l30 sig_type=std_logic lab=VMID}
-T {two threshold drops give the 1.7 V limit} 960 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 320 0 0 {name=MD2 L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1760 290 0 1 {name=l33 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 1720 320 0 0 {name=l34 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 1760 350 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1760 320 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {replica on the limit level VLIM, wide so a fast VDDE rise only adds a little to its gate-source voltage} 240 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 540 0 0 {name=MP0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 510 0 1 {name=l39 sig_type=std_logic lab=VDD33}
 C {lab_pin.sym} 280 540 0 0 {name=l40 sig_type=std_logic lab=IB_CTRL}
@@ -67,11 +56,6 @@ C {lab_pin.sym} 640 540 0 0 {name=l44 sig_type=std_logic lab=IB_CTRL}
 C {lab_pin.sym} 680 570 0 1 {name=l45 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 680 540 0 1 {name=l46 sig_type=std_logic lab=VDD33}
 T {replica current, charges the gate bypass fast} 600 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 540 0 0 {name=MP2 L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1040 510 0 1 {name=l47 sig_type=std_logic lab=VDD33}
-C {lab_pin.sym} 1000 540 0 0 {name=l48 sig_type=std_logic lab=IB_CTRL}
-C {lab_pin.sym} 1040 570 0 1 {name=l49 sig_type=std_logic lab=VLIM}
-C {lab_pin.sym} 1040 540 0 1 {name=l50 sig_type=std_logic lab=VDD33}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1380 540 0 0 {name=MP3 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1400 510 0 1 {name=l51 sig_type=std_logic lab=VDD33}
 C {lab_pin.sym} 1360 540 0 0 {name=l52 sig_type=std_logic lab=IB_CTRL}
@@ -173,3 +157,65 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1860 0 0 {name=CB14 W=30 L=30 MF=1 model=
 C {lab_pin.sym} 2460 1830 0 1 {name=lb14a sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2460 1890 0 1 {name=lb14b sig_type=std_logic lab=VDDE}
 T {gate bypass, 14 units of 30 um (the largest the kit generator draws), 25 pF in all} 240 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2140 0 0 {name=MPB L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 2110 0 1 {name=l201 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 280 2140 0 0 {name=l202 sig_type=std_logic lab=IB_CTRL}
+C {lab_pin.sym} 320 2170 0 1 {name=l203 sig_type=std_logic lab=VL1}
+C {lab_pin.sym} 320 2140 0 1 {name=l204 sig_type=std_logic lab=VDD33}
+T {limit level current, 50 uA} 240 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 2140 0 0 {name=MD1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 2110 0 1 {name=l205 sig_type=std_logic lab=VL1}
+C {lab_pin.sym} 640 2140 0 0 {name=l206 sig_type=std_logic lab=VL1}
+C {lab_pin.sym} 680 2170 0 1 {name=l207 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 680 2140 0 1 {name=l208 sig_type=std_logic lab=VMID}
+T {limit level, a thick-oxide and a thin-oxide drop} 600 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 2140 0 0 {name=MD2 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 2110 0 1 {name=l209 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 1000 2140 0 0 {name=l210 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 1040 2170 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 2140 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {thin oxide, which halves the fall of the level from cold to hot against two thick-oxide drops} 960 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1380 2140 0 0 {name=MDP L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1400 2110 0 1 {name=l213 sig_type=std_logic lab=VL1}
+C {lab_pin.sym} 1360 2140 0 0 {name=l214 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1400 2170 0 1 {name=l215 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1400 2140 0 1 {name=l216 sig_type=std_logic lab=VDD33}
+T {shifts the level down for MA, 10 uA} 1320 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 2140 0 0 {name=MNB L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 2110 0 1 {name=l217 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1720 2140 0 0 {name=l218 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 1760 2170 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 2140 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 2140 0 0 {name=MA L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 2110 0 1 {name=l221 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 2080 2140 0 0 {name=l222 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2120 2170 0 1 {name=l223 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2120 2140 0 1 {name=l224 sig_type=std_logic lab=VDD33}
+T {senses VLIM against the level at the density of MDP, 5 uA} 2040 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2400 0 0 {name=MNX L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 1 {name=l225 sig_type=std_logic lab=X}
+C {lab_pin.sym} 280 2400 0 0 {name=l226 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 320 2430 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2400 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 2400 0 0 {name=MNXD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 2370 0 1 {name=l229 sig_type=std_logic lab=X}
+C {lab_pin.sym} 640 2400 0 0 {name=l230 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 680 2430 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 2400 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {holds the shunt off while disabled} 600 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 2400 0 0 {name=MPL L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1040 2370 0 1 {name=l233 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 1000 2400 0 0 {name=l234 sig_type=std_logic lab=IB_CTRL}
+C {lab_pin.sym} 1040 2430 0 1 {name=l235 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 1040 2400 0 1 {name=l236 sig_type=std_logic lab=VDD33}
+T {keeps VLIM defined while the cascode gate is below its limit, 10 uA} 960 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 2400 0 0 {name=MSH L=0.5 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1400 2370 0 1 {name=l237 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 1360 2400 0 0 {name=l238 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1400 2430 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 2400 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {shunt, sinks the gate bypass charge that MR2 passes when VDDE jumps} 1320 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 2400 0 0 {name=CFF W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1740 2370 0 1 {name=l241 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 1740 2430 0 1 {name=l242 sig_type=std_logic lab=X}
+T {turns the shunt on within the VLIM step, ahead of the slow sense path} 1680 2450 0 0 0.2 0.2 {}
