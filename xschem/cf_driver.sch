@@ -22,10 +22,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 W=12.3 L=12.3 MF=1 model=
 C {lab_pin.sym} 300 70 0 1 {name=l1 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 300 130 0 1 {name=l2 sig_type=std_logic lab=GIN}
 T {series arm of the 50 ohm match} 240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 100 0 0 {name=C2 W=13.99 L=13.99 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 100 0 0 {name=C2 W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 660 70 0 1 {name=l3 sig_type=std_logic lab=GIN}
 C {lab_pin.sym} 660 130 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {tunes the gate coil with the gate C} 600 150 0 0 0.2 0.2 {}
+T {tunes the gate coil with the gate C a little above f0, so the gate swing rises at the high-MIM slow corner and falls at the low-MIM fast one} 600 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 100 0 0 {name=C3 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l5 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1020 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
@@ -69,12 +69,17 @@ C {lab_pin.sym} 2100 290 0 1 {name=l31 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 2100 350 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 660 540 0 0 {name=R1 W=1 L=27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 660 510 0 1 {name=l35 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 660 570 0 1 {name=l36 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 660 570 0 1 {name=l36 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 640 540 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {switch gate mid level, one thick-oxide threshold, so it rises at the slow corner and falls at the fast one} 960 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 540 0 0 {name=C9 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1380 510 0 1 {name=l41 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1380 510 0 1 {name=l41 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1380 570 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1740 540 0 0 {name=R5 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1740 510 0 1 {name=l43 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1740 570 0 1 {name=l44 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 1720 540 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {about 130 ohm between the centre tap and C9, so the tap is no RF ground and the gate drive holds its phase over the envelope} 1680 590 0 0 0.2 0.2 {}
 C {capa.sym} 1740 760 0 0 {name=C10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1740 730 0 1 {name=l66 sig_type=std_logic lab=DDRV}
 C {lab_pin.sym} 1740 790 0 1 {name=l67 sig_type=std_logic lab=VSS}
@@ -94,6 +99,12 @@ C {lab_pin.sym} 680 730 0 1 {name=l205 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 640 760 0 0 {name=l206 sig_type=std_logic lab=EN_DRV}
 C {lab_pin.sym} 680 790 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 760 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 1420 0 0 {name=M15 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1400 1390 0 1 {name=l217 sig_type=std_logic lab=GIN}
+C {lab_pin.sym} 1360 1420 0 0 {name=l218 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1400 1450 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 1420 0 1 {name=l220 sig_type=std_logic lab=VSS}
+T {shorts the driver gate in test mode and while disabled, because the gate bias takes tens of ns to decay and the tuned gate would still conduct on the carrier peaks} 1320 1470 0 0 0.2 0.2 {}
 T {wide enough to trip at a 1.5 V VLOG high} 600 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 760 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1040 730 0 1 {name=l209 sig_type=std_logic lab=VDRV}
@@ -148,8 +159,8 @@ C {lab_pin.sym} 660 1170 0 1 {name=l246 sig_type=std_logic lab=GSWB}
 C {lab_pin.sym} 660 1230 0 1 {name=l247 sig_type=std_logic lab=VSS}
 T {estimated wire load} 600 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 1420 0 0 {name=M14 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1040 1390 0 1 {name=l301 sig_type=std_logic lab=VBSW}
-C {lab_pin.sym} 1000 1420 0 0 {name=l302 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1040 1390 0 1 {name=l301 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 1000 1420 0 0 {name=l302 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1040 1450 0 1 {name=l303 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 1420 0 1 {name=l304 sig_type=std_logic lab=VSS}
 T {sets the mid level with R1, about 1.0 V at 100 uA} 960 1470 0 0 0.2 0.2 {}
