@@ -122,6 +122,30 @@ Wider switch-gate clamps cost AM-PM at ss_hot
    AM-PM, from 0.56 to 1.64 dB of AM-AM and from 12.70 to 12.27 dBm, so they were returned and
    test_mode_output stays open.
 
+The driver kept conducting in test mode
+   The driver's gate bias decays slowly after EN_DRV falls (M8 is 2 um against the 5 pF of C3),
+   and at ss_hot it was still 0.2 V 60 ns later, so the tuned driver gate kept its 1.1 V swing and
+   the gated driver conducted on the carrier's peaks. modes read -39.9 dBm at RFOUT at ss_hot. A
+   20 um thick-oxide NMOS (M15) now shorts the driver gate while the driver is disabled, and modes
+   reads -54.4 dBm at ss_hot and -55.2 dBm at ss_cold.
+
+A grounded centre tap moved the gate drive with the envelope
+   The transformer's centre tap was an RF ground through C9, so the stage's envelope-dependent
+   input charge reached the gate drive unopposed, and with an ideal grounded tap a block
+   testbench read 27 to 47 degrees of AM-PM at ss_hot. About 130 ohm of poly (R5) now stands
+   between the tap and C9, and the gate tank (C2, 12.6 um) is tuned a little above f0, so the
+   gate swing rises at the slow, high-capacitance corner and falls at the fast one. Linearity
+   reads 1.56 degrees at ss_hot against 12.4, and the switch gate at ff_cold peaks at 1.51 V in
+   the block testbench. The floating tap passes a little common mode to both gate ends, and the
+   feedthrough at ss_hot moved from -54.0 to -51.1 dB.
+
+A larger f0 trap lifted the switch node through the envelope loop
+   A trap of lower impedance (0.1 nH with 41 pF) brought the carrier on VDDE to 5 to 8 mV at every
+   corner, but linearity at ff_cold read 100.8% on M1's switch node. The extra capacitance on VDDE
+   lowers the envelope loop's margin at full envelope (57.3 against 54.9 degrees with 20 pF more),
+   and a block testbench with VDDE forced does not show the rise. The trap is unchanged, and
+   vdde_ripple stays open (see "Rows still missed").
+
 Carrier detector
 ----------------
 
@@ -223,11 +247,23 @@ The envelope bandwidth at 10% had been read high
    bandwidth needs anyway.
 
 Offset of the folded cascode
-   The folding sinks and the output mirror add about 1.8 mV and 1.3 mV of offset to the input
-   pair's 0.45 mV, so the amplifier's offset sigma is about 2.3 mV against a 0.6 mV budget. The
-   test bus still reads within 1.6% over 20 samples at tt.
+   The folding sinks and the output mirror added about 1.8 mV and 1.3 mV of offset to the input
+   pair's 0.45 mV, because the pair (W 400, L 4) ran at a gm over current of only 8 against 2.3 mS
+   in each sink and 1.5 mS in each mirror device. The pair is now W 560, L 2.86 (the same area,
+   1.1 mS), the sinks carry 300 uA in W 240, L 4 behind 0.15 V of poly degeneration, and the mirror
+   carries 200 uA behind 0.2 V of degeneration, bypassed by 10 pF above about 16 MHz so that the
+   loop keeps its margin. The offset sigma is 0.57 mV in a block testbench with 20 seeds at tt.
+   A pair of 2.1 mS cut it further but raised the loop's crossing to 41 to 48 MHz at full
+   envelope, with 41 degrees of margin in test mode.
 
-
+The amplifier's start kicked FB, and the divider kept the charge
+   When EN_MOD rose, the tail came up and the folding nodes floated to about 1.7 V before the
+   sinks were biased, and the large input pair coupled the step onto FB (about 45 mV). FB loses
+   charge only through the divider, about 190 ns at ss_hot, and the loop holds FB at ENV, so VDDE
+   at ss_hot 10% sat at 0.150 V against 0.160 V for hundreds of ns. A switch (MFBS) now holds FB at
+   VSS, and the clamp device off, until the folding bias reaches about 75% of its current and
+   45 ns more. More sink degeneration and a higher cascode bias also cost output swing at ss_hot
+   full envelope, where the pass gate needs about 0.6 V, so both were returned.
 
 Logic rail
 ----------
@@ -285,6 +321,34 @@ The supply leaves zero envelope slowly
    0.9 V 45 ns after ENV stepped to full scale, and the output was still 39 dB down. ENV below 10%
    lies outside the operating range, so func now starts at 10% and reads the feedthrough at the
    end. Recovery from zero stays a property to state in the datasheet.
+
+The stage's load left faster than the dummy load came back
+   After a carrier loss or at test-mode entry the switch-gate clamp sets within about 1 ns of DRIVE
+   falling, while the dummy load's gate charged only through RDR over 50 ns, so VDDE rose to 3.1 V
+   at ff_cold and the cascode gate followed through its bypass. An inverter and a PMOS in passdev
+   now pull the dummy's gate to VPA33 when DUMMY rises, and RDR still lets it go out over 50 ns. The
+   dummy is resized to about the stage's DC current. The clamp stops the stage in about 1.5 ns at
+   ff_cold but about 5 ns at ss_cold, so the 16 um pull-up is a compromise between a short gap at
+   ff_cold and a short overlap at ss_cold.
+
+The dummy load led the drive at test-mode entry
+   The entry state kept the drive and asserted the dummy, so the supply saw a double load for one
+   clock and then none. The dummy and the drive now change on the same clock at test entry and
+   exit.
+
+The cascode gate followed the VDDE overshoot at enable
+   VDDE overshoots to about 2.1 V at enable at ff_cold, and with the control circuit on, the cascode
+   gate followed and lifted the switch node to 2.1 V. EN_CTRL now rises halfway through the
+   settling wait, so the gate stays parked on VDDE through the overshoot, and startup at ff_cold
+   reads 94.9% against 107.5%.
+
+The limit level did not hold the cascode gate
+   VLIM was two diode drops fed with 50 uA, 1.77 V at ff_cold and 1.97 V at ss_cold, and the gate
+   bypass charge that MR2 passed when VDDE jumped lifted it, so the cascode gate followed VDDE to
+   3.0 V. A shunt driven from a PMOS sense now holds VLIM at one thick-oxide and one thin-oxide
+   drop, and the thin-oxide drop halves the level's fall from cold to hot. MOS levels spread about
+   0.15 V over the corners and the core's layout script draws no resistor, so the level is set just
+   high enough not to starve the gate at ss_hot, where it costs 23 mV of gate at full envelope.
 
 Measurement code and testbenches
 --------------------------------
@@ -353,7 +417,7 @@ Each attempt below names what was tried and the figure it gave. The testbench is
 whole-circuit testbench unless a block testbench is named. A row that stays missed after three
 attempts stands in ``signoff/pending`` with its best figure.
 
-am_pm at ss_hot (at most 5 degrees)
+am_pm at ss_hot (at most 5 degrees), now met
    1. Driver 60 um with a resistive gate bias, then 66 um with the gate bias from a thick-oxide
       diode (schematic, before the transformer): 9.33 and 7.51 degrees in linearity at ss_hot.
    2. Driver 75 um, or the driver bias raised to 250 uA (block testbench of the RF path): 3.5 and
@@ -363,13 +427,21 @@ am_pm at ss_hot (at most 5 degrees)
       but the resonant secondary moved the gate phase by 26 degrees over the levels.
    4. A 210 fF MIM from the driver gate to the switch node as neutralisation (block testbench):
       3.9 degrees at tt, 16 degrees at ss_hot and 38 at ff_cold with the kit's MIM corners.
+   5. About 130 ohm between the transformer's centre tap and its RF ground, with the gate tank
+      tuned a little above f0 (the note "A grounded centre tap moved the gate drive with the
+      envelope"): 1.56 degrees at ss_hot, 2.34 at ss_cold, 0.59 at ff_cold and 1.73 at tt.
 
 function_range (18 to 22 dB)
    1. Replica MR1 at 10 to 15 um, so the cascode gate at 10% sits 0.35 to 0.42 V above a threshold
       (block testbench): 21.5 to 22.4 dB, but AM-PM 2.8 to 13.6 degrees with the 4 mm cascode and
       the switch node at 1.90 V at full envelope.
-   2. A 1.4 mm cascode (block testbench): 25.7 dB.
-   3. Cascodes of 2.6 to 4 mm (block testbench): 23.8 to 24.1 dB.
+   2. A 1.4 mm cascode (block testbench): 25.7 dB. Cascodes of 2.6 to 4 mm: 23.8 to 24.1 dB.
+   3. With the new driver, MR1 at 60 and 30 um in a copy of the extracted core (block testbench at
+      tt): 23.2 and 22.7 dB, but AM-PM 5.6 and 7.6 degrees and the switch node at 1.93 and 1.98 V,
+      because the cascode gate at full envelope follows MR1.
+   4. The feed coil at 1.3 and 2.0 nH, and the series MIM at 26 and 38 um (block testbench): 24.3
+      to 24.6 dB. The output per volt of VDDE is 0.57 at 10% against 0.95 at full at tt, an offset
+      of about 65 mV of VDDE that the load does not move.
 
 stress_modes (at most 100%)
    1. A VDDE sink driven from a comparator in the error amplifier (the note "A first VDDE sink was
@@ -380,15 +452,50 @@ stress_modes (at most 100%)
    3. A 400 um thick-oxide PMOS sink on VLIM with 7 pF (same block testbench): 2.77 V. The 25 pF
       gate bypass to VDDE must shed about 35 pC within the overshoot's rise, and none of these
       level sources sinks it at a low enough level.
+   4. The load handed over between the stage and the dummy on one edge, and the control circuit
+      enabled late: 125.3% at ff_cold and 120.5% at ss_cold, against 153.1% and 137.2%. The peak
+      left is the ENV step to 1.0 V, where the ENV clamp lets VDDE reach 2.13 V at ff_cold for
+      about 20 ns and the cascode gate follows to 3.0 V.
+   5. A stiff VLIM (the note "The limit level did not hold the cascode gate"): 117.2% at ff_cold,
+      117.9% at ss_cold, 112.3% at tt and 107.6% at ss_hot. Kept.
+   6. The ENV clamp lowered from 0.883 V to 0.837 V at ff_cold (tried in a copy): 117.8%. The peak
+      comes from the clamp amplifier's delay, not its level.
 
-stress_startup (at most 100%)
+stress_startup (at most 100%), now met
    1. The clamp device of the error amplifier held off while disabled, so the pull-down opens over
       about 25 ns at enable: 100.7% at tt (VDDE peak 1.96 V) and 107.9% at ff_cold, against 105.7
       to 107.9% and 112.0 to 113.2% before.
+   2. EN_CTRL raised halfway through the settling wait: 94.9% at ff_cold, 89.4% at tt, 89.3% at
+      ss_cold and 83.5% at ss_hot.
 
-test_mode_output (at most -45.5 dBm)
+vdde_step (at most 0.3 V)
+   1. The load handover and the test entry on one clock: 0.373 V at ff_cold and 0.463 V at ss_cold,
+      against 0.959 V and 1.018 V. The worst at ff_cold is the ENV step to 1.0 V (the ENV clamp's
+      delay), at ss_cold the test-mode entry, where the switch-gate clamp takes about 5 ns to stop
+      the stage and the fast dummy overlaps it.
+   2. The dummy's pull-up against the clamp's speed, test-mode entry at ff_cold and ss_cold: 60 um
+      0.128 and 0.513 V, 24 um 0.096 and 0.463 V, 16 um 0.243 and 0.392 V, 12 um 0.399 and
+      0.321 V. No single size meets 0.3 V at both ends, and 16 um is kept.
+   3. With the stiff VLIM: 0.445 V at ff_cold (ENV step, VDDE 2.21 V against 2.15 V, because the
+      capped cascode draws less from the over-range VDDE), 0.392 V at ss_cold, 0.387 V at tt and
+      0.308 V at ss_hot. A faster ENV clamp amplifier is the next step.
+
+test_mode_output (at most -45.5 dBm), now met
    1. Switch-gate clamps of 180 um in place of 60 um: -46.6 dBm at ss_hot, but AM-PM there rose from
       12.4 to 15.6 degrees, AM-AM from 0.56 to 1.64 dB and the output fell from 12.70 to 12.27 dBm.
+   2. The driver gate shorted while the driver is disabled (the note "The driver kept conducting
+      in test mode"): -54.4 dBm at ss_hot and -55.2 dBm at ss_cold.
+
+vdde_ripple (at most 20 mV)
+   1. An f0 trap of 0.1 nH with 41 pF beside the 20 pF bypass: 5.0 to 7.9 mV at the four corners,
+      but stress_operation at ff_cold 100.8%, because the extra capacitance on VDDE moves the
+      envelope loop (the note "A larger f0 trap lifted the switch node through the envelope
+      loop").
+   2. The same trap with its bypass as a 2 f0 trap (53 pH in series): linearity ran past its
+      10 minutes at tt and ff_cold. With the bypass doubled to 40 pF: stress 101.2% at ff_cold.
+   3. The same trap without the bypass: 7 to 8.5 mV and 96.2% at ff_cold, but AM-PM 6.79 degrees
+      at ss_hot, because the second and third harmonics on VDDE then move the output phase.
+   The trap is unchanged: 35.1 mV at ss_cold, 31.7 at ss_hot, 15.5 at tt.
 
 Agreement of the loop-gain methods (within 1 dB and 5 degrees), now met
    1. Every ENV tone at 10 mV: the 15 MHz probe tone reads 2.2 dB over the AC analysis.
