@@ -350,6 +350,13 @@ The limit level did not hold the cascode gate
    0.15 V over the corners and the core's layout script draws no resistor, so the level is set just
    high enough not to starve the gate at ss_hot, where it costs 23 mV of gate at full envelope.
 
+The switch node crossed its rating once the blocks were joined
+   With the new driver, the supply handover and the new error amplifier together, linearity at
+   ff_cold read 100.2% on M1's switch node, because VDDE now sits within 0.5 mV of 2 x ENV at full
+   envelope and the cascode gate with it. The replica MR1 is now 300 um in place of 200 um, which
+   lowers the cascode's overdrive: linearity reads 99.1% at ff_cold (99.5% with 260 um) and, at
+   ss_hot, 12.64 dBm, 2.35 degrees of AM-PM and 0.75 dB of AM-AM.
+
 Measurement code and testbenches
 --------------------------------
 
@@ -442,6 +449,20 @@ function_range (18 to 22 dB)
    4. The feed coil at 1.3 and 2.0 nH, and the series MIM at 26 and 38 um (block testbench): 24.3
       to 24.6 dB. The output per volt of VDDE is 0.57 at 10% against 0.95 at full at tt, an offset
       of about 65 mV of VDDE that the load does not move.
+
+envelope_bandwidth at ss_hot 10% (at least 20 MHz)
+   Read with every tone fitted together, the loop at 10% crosses at 15.5 MHz at ss_hot and the
+   bandwidth is 17.9 MHz, while the margin at ff_cold 100% is only 52.5 degrees at 40 MHz. The
+   crossing is set by the pair's gm over the Miller capacitor CM, and the pair's gm falls with
+   temperature, so the two ends move together.
+   1. CM 18 um in place of 22 um, before the blocks were joined (tt): 24.4 MHz at 10%, but the
+      margin at 100% fell from 66 to 55.0 degrees.
+   2. CM 18 um with RM 12 squares in place of 8 (tt): 24.3 MHz at 10%, 56.8 degrees at 100%.
+   3. CM 20 um with RM 11 squares, blocks joined: 22.9 MHz at ss_hot 10%, but 48.5 degrees at
+      ff_cold 100% and stress_operation 101.6% at ff_cold.
+   4. CM 20 um with RM 16 squares: 24.9 MHz at ss_hot 10%, 48.4 degrees at ff_cold 100%.
+   CM stays at 22 um and RM at 8 squares. A crossing that does not follow the pair's temperature,
+   or the class-AB buffer of the plan, is the next step.
 
 stress_modes (at most 100%)
    1. A VDDE sink driven from a comparator in the error amplifier (the note "A first VDDE sink was

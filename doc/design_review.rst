@@ -183,8 +183,9 @@ is named in ``signoff/pending``.
      - A centre-tapped interstage transformer (primary 4 nH, secondary halves 2.5 nH, k 0.7, Q = 10
        a winding) gives GSW and its antiphase copy GSWB, with the switch-gate bias on the centre
        tap. GSWB carries a dummy gate that copies M1, and CN, a 14 um MIM in ce_core, runs from
-       GSWB to the switch node. The cascode was widened to 3.5 mm.
-     - feedthrough (func, every corner); am_pm (linearity)
+       GSWB to the switch node. The cascode was widened to 3.5 mm. About 130 ohm between the centre
+       tap and its RF ground keeps the gate drive from moving with the envelope.
+     - feedthrough (func, every corner); am_pm (linearity, every corner)
    * - R13
      - The finite-DC-feed coil returns about 0.1 A of carrier into VDDE, and the divider's
        feedforward capacitor passes it to the error amplifier's input pair.
@@ -214,10 +215,11 @@ is named in ``signoff/pending``.
      - Every abrupt change of the VDDE load overshoots VDDE by 1 to 1.4 V, and M1 reads 146 to 164%
        of its rating.
      - serious
-     - The dummy load ramps over about 50 ns, and the switch-gate clamp is released on a 50 ns
-       ramp. A gate clamp that holds the switch node under 1.85 V whatever VDDE does was tried three
-       ways and is not built, because the 25 pF gate bypass must shed about 35 pC during the rise.
-     - stress_modes and vdde_step (modes)
+     - The dummy load ramps out over about 50 ns but returns within a few ns, sized to the stage's
+       current, so the load hands over on one edge. The cascode gate's limit VLIM is held by a
+       shunt, and the control circuit is enabled after the enable overshoot. The ENV step to 1.0 V
+       still lifts VDDE for about 20 ns, because the ENV clamp amplifier is slow.
+     - stress_modes and vdde_step (modes), stress_startup (startup)
    * - R17
      - Thin-oxide devices sat across VDD18 and VDRV, which reach 1.98 V.
      - serious
@@ -244,7 +246,7 @@ is named in ``signoff/pending``.
      - serious
      - Each reading is taken 0.45 us after SEL changes. The gate still dips by 75 mV at 10% at
        ss_cold while the tester's 10 pF charges and recovers in about 150 ns, before the reading,
-       so no bus buffer is built.
+       so no bus buffer is built. The error amplifier's offset sigma is now 0.57 mV.
      - test_bus, test_bus_mismatch (testbus)
    * - R21
      - linearity held each level for 50 ns and read only rising steps.
@@ -274,14 +276,15 @@ Review of the changed plan
      - A PMOS clamp on VDDE is off at low envelope and far too small at full envelope.
      - serious
      - Not built. The comparator-driven sink needs 2 to 3 ns against a rise of 0.65 V/ns after a
-       carrier loss, and is listed with vdde_step and stress_modes.
+       carrier loss. The fast return of the dummy load removes the rise instead: VDDE stays within
+       1.39 to 1.86 V through the full-envelope carrier gap at ff_cold, against 3.1 V.
      - stress_modes (modes, carrier stopped at 10%, 40% and full envelope)
    * - R24
      - The dummy load went out before the stage's current came in, so VDDE fell toward 0.8 V at
        carrier start.
      - serious
-     - The dummy load and the switch-gate clamp now move on ramps of about 50 ns. At test-mode entry
-       the sequencer still raises DUMMY one clock before DRIVE falls.
+     - The dummy load and the switch-gate clamp now move on ramps of about 50 ns at carrier start.
+       At test-mode entry and exit the dummy load and the drive change on the same clock.
      - vdde_step (modes)
    * - R25
      - A substrate follower for VLOG needs a gate above VDD33 at ss_cold.
@@ -293,7 +296,9 @@ Review of the changed plan
      - More overdrive at 10% lifts the switch node above the drain peak and varies the drain
        capacitance over the range.
      - serious
-     - The overdrive was left as it is, and the cascode widened to 3.5 mm for AM-PM.
+     - The overdrive was left as it is, and the cascode widened to 3.5 mm for AM-PM. AM-PM is met
+       at every corner once the transformer's centre tap is off the RF ground. function_range
+       stays open.
      - am_pm and function_range; the crossing runs
    * - R27
      - The budgets gave 25% PAE at tt with the buffer in I(VPA33).
@@ -316,8 +321,8 @@ Review of the changed plan
      - A single follower on the pass gate cannot cover its range at both process ends.
      - minor
      - The folded-cascode amplifier drives the pass gate directly over about 0.45 V to
-       VPA33 - 0.6 V. No class-AB buffer is built, and the loop crossing (17 to 34 MHz) still moves
-       with the level.
+       VPA33 - 0.6 V. No class-AB buffer is built, and the loop crossing (15.5 MHz at ss_hot 10% to
+       40 MHz at ff_cold 100%) still moves with the level and the corner.
      - envloop at 10% at ff_cold; output_power at ss_hot
    * - R31
      - The plan's run times added to about 245 CPU minutes.

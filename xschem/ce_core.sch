@@ -32,12 +32,12 @@ C {lab_pin.sym} 1000 100 0 0 {name=l10 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1040 130 0 1 {name=l11 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1040 100 0 1 {name=l12 sig_type=std_logic lab=SW}
 T {cascode quarter} 960 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=MR1 L=0.5 W=200 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=MR1 L=0.5 W=300 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 1 {name=l15 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1720 100 0 0 {name=l16 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1760 130 0 1 {name=l17 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 1760 100 0 1 {name=l18 sig_type=std_logic lab=VDDE}
-T {replica on VDDE, 200 uA in 200 um} 1680 150 0 0 0.2 0.2 {}
+T {replica on VDDE, 200 uA in 300 um, wide enough that the switch node stays under its rating at ff_cold} 1680 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 320 0 0 {name=MR2 L=0.5 W=800 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l21 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 280 320 0 0 {name=l22 sig_type=std_logic lab=VG}
