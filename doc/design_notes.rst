@@ -489,6 +489,25 @@ stress_startup (at most 100%), now met
    2. EN_CTRL raised halfway through the settling wait: 94.9% at ff_cold, 89.4% at tt, 89.3% at
       ss_cold and 83.5% at ss_hot.
 
+test_bus_mismatch (at most 3% over 20 samples), now met
+   1. A pair of 2.1 mS with degenerated sinks and mirror (block testbench, 20 seeds at tt): 0.82%
+      sigma at 10%, but a crossing of 41 to 48 MHz at full envelope and 41 degrees of margin in
+      test mode.
+   2. A pair of 1.1 mS, 300 uA sinks behind 830 ohm, the mirror behind 1 kohm: 0.90% sigma, but the
+      mirror's degeneration halved its pole and the test-mode margin at ss_hot fell to 53 degrees.
+   3. As 2 with the mirror's degeneration bypassed above about 16 MHz and a start-up hold on FB
+      (the note "Offset of the folded cascode"): 0.57 mV input-referred, and testbus reads 2.16%
+      worst of 20 samples at tt.
+
+vlog at the crossing ff_hot_low (1.50 to 1.85 V)
+   The reference is two thick-oxide diodes near weak inversion fed from VDD33, about -2.8 mV/K with
+   a current that moves with VDD33, so VLOG spans 0.35 V between ff_cold and ff, 85 C, 2.97 V,
+   the whole width of the window (block testbench of lograil with 10 uA on VLOG).
+   1. Diodes at twice the density: 1.518 V at ff_hot_low, but 1.864 V at ff_cold.
+   2. The stack's current from a PMOS diode and a resistor, so it follows VDD33 less: 1.466 V at
+      ff_hot_low and 1.819 V at ff_cold, because the temperature span grew.
+   lograil is unchanged. A reference with a lower temperature coefficient is the next step.
+
 vdde_step (at most 0.3 V)
    1. The load handover and the test entry on one clock: 0.373 V at ff_cold and 0.463 V at ss_cold,
       against 0.959 V and 1.018 V. The worst at ff_cold is the ENV step to 1.0 V (the ENV clamp's
