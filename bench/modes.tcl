@@ -17,7 +17,7 @@ set tracking [measure::read_table [file join $folder tracking.txt]]
 set times [measure::column $tracking time]
 set vdde [measure::column $tracking v_vdde]
 set t_rf [run::window $windows carrier]
-set clamp [measure::mean $times [measure::column $tracking v_fb] [expr {$t_rf + 180e-9}] [expr {$t_rf + 190e-9}]]
+set clamp [measure::mean $times [measure::column $tracking v_fb] [expr {$t_rf + 220e-9}] [expr {$t_rf + 230e-9}]]
 puts [format "modes: ENV clamped at %.4f V" $clamp]
 if {$clamp < 0.82 || $clamp > 0.95} {
     error "modes: the ENV clamp reads $clamp V, outside 0.82 to 0.95 V"
@@ -35,15 +35,15 @@ set schedule [list \
     {70 100} 0.16 $full \
     {100 110} $full $full \
     {110 140} $full $clamped \
-    {140 190} $clamped $clamped \
-    {190 220} $full $clamped \
-    {260 290} $full $full \
-    {290 320} 0.16 $full \
-    {360 390} 0.16 0.16 \
-    {390 420} 0.16 0.64 \
-    {460 490} 0.64 0.64 \
-    {490 520} 0.64 $full \
-    {520 750} $full $full]
+    {140 230} $clamped $clamped \
+    {230 260} $full $clamped \
+    {300 330} $full $full \
+    {330 360} 0.16 $full \
+    {400 430} 0.16 0.16 \
+    {430 460} 0.16 0.64 \
+    {500 530} 0.64 0.64 \
+    {530 560} 0.64 $full \
+    {560 810} $full $full]
 set segments {}
 foreach {span low high} $schedule {
     lassign $span from to

@@ -364,6 +364,20 @@ ngspice refuses to index a scalar
    ``compose`` with a single value makes a scalar, and the DFT grid script indexed it, so the modes
    testbench with its one window stopped with an error. The grid script now takes a scalar as is.
 
+modes read the ENV clamp before it had settled
+   The clamp level was read 28 ns after ENV stepped to 1.8 V. With the new error amplifier the
+   clamp at ss_hot takes about 70 ns to bring VDDE down from about 2.1 V, so the whole run read
+   0.974 V and refused the run. The 1.8 V hold now lasts 78 ns and the level is read at its end.
+   Every later event of the testbench moved by 40 ns with it.
+
+The test-mode window opened before the drive was gated
+   TEST passes a two-clock synchroniser, and the sequencer then spends one clock in its entry
+   state, so the drive is gated up to four clocks, 125 ns, after TEST rises. The window opened
+   120 ns after TEST, which held only while the clock's phase was kind, and with the schedule
+   moved by 40 ns the run read the stage still running (1.5 V on the switch gate). The window now
+   opens 140 ns after TEST. Its first kept point then fell 0.4 fs after the window's start, and the
+   DFT refused the window, so the output is kept from 1 ns before it.
+
 ``vector(n)`` counts from 0 to n - 1
    The carrier-gap source of the modes testbench was built from ``vector(10)`` and two of its values
    were left unset, so the carrier rose five- to seven-fold during the gap instead of stopping and the driver's

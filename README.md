@@ -8,13 +8,12 @@ output amplitude follows the envelope. A self-biased control circuit holds the c
 threshold above VDDE, which keeps the switch node near VDDE at every envelope level, and a
 neutralising capacitor fed from the transformer's antiphase end cancels the drive that leaks through
 the switch's gate-drain capacitance. With the drawn core, AM-PM from 10% to 100% envelope reads
-3.2 degrees at tt and 2.6 at best, but 12.4 degrees at ss_hot, where the 5 degree row is still open
-(see the results). The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
+3.6 degrees at worst (ss_cold) and 1.1 at best, within the 5 degree row at every corner. The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
 Stage" (Tsou, Wuen and Wen), sections 2 to 4.
 
 ```
  RFIN ─┬─[cf_driver]─[interstage transformer]─┬─ GSW ── switch gate
-       │     VDRV       centre tap: gate bias └─ GSWB ─ CN and dummy gate (antiphase)
+       │     VDRV   centre tap: 130 ohm to bias └─ GSWB ─ CN and dummy gate (antiphase)
        └─[cardet]─► CARRIER                              ▼
  ENV ─[clamp 0.89 V]─►[erramp]─►[passdev]─ VDDE ─┬─[feed coil]─┬─[ce_core, drawn: M1 nfet_01v8 switch,
                         ▲ VDD33     │ VPA33  │    │             │  CN to the switch node, 3.5 mm
@@ -46,36 +45,37 @@ thick-oxide receivers.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration in `signoff/`, as `.ci/run`
-calls it, on the commit that added this table. Every whole-circuit testbench simulates the drawn
+calls it on a clean clone, on the commit that added this table (the modes rows from the second of two
+such runs, after the modes testbench was mended). Every whole-circuit testbench simulates the drawn
 core as extracted (with its wiring capacitance) and every other block as a transistor-level
 schematic with junction areas and estimated wire loads. The worst corner is given, and the
 testbench is named in the last column.
 
 | Row | Limit | Result | Status | Testbench |
 |---|---|---|---|---|
-| Output at full envelope | at least 12 dBm | 13.79 dBm (tt) | met | func |
-| Output change, 100% to 10% envelope | 18 to 22 dB | 26.6 dB (ss_hot), 23.4 at best | missed | func |
-| Feedthrough at zero envelope, against full | at most -50 dB | -54.0 dB (ss_hot) | met | func |
-| AM-PM, 10% to 100% | at most 5 deg | 12.4 deg (ss_hot), 2.6 at best, 3.2 at tt | missed | linearity |
-| AM-PM, stretch | at most 3 deg | 12.4 deg (ss_hot) | missed | linearity |
-| AM-AM, deviation from a line | at most 1 dB | 0.56 dB (ss_cold) | met | linearity |
-| AM-PM under mismatch | at most 5 deg | 3.42 deg (tt, 6 samples) | met | linearity |
-| AM-AM under mismatch | at most 1 dB | 0.41 dB (tt, 6 samples) | met | linearity |
-| Output power, full envelope, extracted core | at least 12 dBm | 12.70 dBm (ss_hot) | met | linearity |
-| PAE, full envelope | at least 25% | 27.6% (ss_hot) | met | linearity |
-| PAE, stretch | at least 35% | 30.8% (tt) | missed | linearity |
-| Driver, modulator quiescent, bias and control power | at most 28 mW | 10.2 mW (tt) | met | linearity |
-| Carrier on VDDE, full envelope | at most 20 mV | 35.5 mV (ss_cold), 16.2 at tt | missed | linearity |
-| Envelope path bandwidth | at least 20 MHz | no value at ss_hot 10% (VDDE 6% low) | missed | envloop |
-| Envelope loop phase margin | at least 50 deg | no value at ss_hot 10% (VDDE 6% low) | missed | envloop |
-| Test-mode phase margin | at least 50 deg | 62.4 deg (tt, full envelope) | met | envloop |
-| Device stress, RF on | at most 100% | 99.3% (ff_cold) | met | linearity |
+| Output at full envelope | at least 12 dBm | 13.66 dBm (tt) | met | func |
+| Output change, 100% to 10% envelope | 18 to 22 dB | 26.1 dB (ss_hot), 23.7 at best | missed | func |
+| Feedthrough at zero envelope, against full | at most -50 dB | -54.2 dB (ss_hot) | met | func |
+| AM-PM, 10% to 100% | at most 5 deg | 3.63 deg (ss_cold), 1.12 at best | met | linearity |
+| AM-PM, stretch | at most 3 deg | 3.63 deg (ss_cold), met at the other corners | missed | linearity |
+| AM-AM, deviation from a line | at most 1 dB | 0.76 dB (ss_cold) | met | linearity |
+| AM-PM under mismatch | at most 5 deg | 2.24 deg (tt, 6 samples) | met | linearity |
+| AM-AM under mismatch | at most 1 dB | 0.56 dB (tt, 6 samples) | met | linearity |
+| Output power, full envelope, extracted core | at least 12 dBm | 12.64 dBm (ss_hot) | met | linearity |
+| PAE, full envelope | at least 25% | 27.1% (ss_hot) | met | linearity |
+| PAE, stretch | at least 35% | 29.9% (tt) | missed | linearity |
+| Driver, modulator quiescent, bias and control power | at most 28 mW | 9.4 mW (tt) | met | linearity |
+| Carrier on VDDE, full envelope | at most 20 mV | 33.6 mV (ss_cold), 10.8 at best | missed | linearity |
+| Envelope path bandwidth | at least 20 MHz | 18.6 MHz (ss_hot, 10%) | missed | envloop |
+| Envelope loop phase margin | at least 50 deg | 52.6 deg (ff_cold, full envelope) | met | envloop |
+| Test-mode phase margin | at least 50 deg | 61.8 deg (ff_cold, full envelope) | met | envloop |
+| Device stress, RF on | at most 100% | 99.1% (ff_cold) | met | linearity |
 | Device stress, mode changes | at most 100% | 153.1% (ff_cold) | missed | modes |
-| Device stress, power-up in three orders | at most 100% | 107.5% (ff_cold, order 2) | missed | startup |
-| Settling after enable, against 2 x ENV | at most 2 us | 0.52 us (ss_hot) | met | startup |
-| Logic rail VLOG, idle and clocked | 1.50 to 1.85 V | 1.524 to 1.811 V (ss_hot, ff_cold) | met | startup |
-| Test-bus reading error | at most 3% | 1.45% (ss_hot) | met | testbus |
-| Test-bus error under mismatch | at most 3% | 8.96% (tt, 20 samples) | missed | testbus |
+| Device stress, power-up in three orders | at most 100% | 95.3% (ff_cold, order 2) | met | startup |
+| Settling after enable, against 2 x ENV | at most 2 us | 0.64 us (ss_hot) | met | startup |
+| Logic rail VLOG, idle and clocked | 1.50 to 1.85 V | 1.529 to 1.811 V (ss_hot, ff_cold) | met | startup |
+| Test-bus reading error | at most 3% | 0.34% (ss_cold) | met | testbus |
+| Test-bus error under mismatch | at most 3% | 1.97% (tt, 20 samples) | met | testbus |
 | Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.17 V (ss_cold) | met | modes |
 | Output carrier in test mode | at most -45.5 dBm | -39.9 dBm (ss_hot) | missed | modes |
 | Dummy load back after the carrier stops | at most 10 ns | 9.31 ns (ss_cold) | met | modes |
