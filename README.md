@@ -45,8 +45,8 @@ thick-oxide receivers.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration in `signoff/`, as `.ci/run`
-calls it on a clean clone, on the commit that added this table (the modes rows from the second of two
-such runs, after the modes testbench was mended). Every whole-circuit testbench simulates the drawn
+calls it on a clean clone with an empty HOME. That run took 30 min 21 s in all and ended SIGNOFF OPEN
+for arbrix and SIGNOFF PASS for ce_core. Every whole-circuit testbench simulates the drawn
 core as extracted (with its wiring capacitance) and every other block as a transistor-level
 schematic with junction areas and estimated wire loads. The worst corner is given, and the
 testbench is named in the last column.
@@ -70,18 +70,18 @@ testbench is named in the last column.
 | Envelope loop phase margin | at least 50 deg | 52.6 deg (ff_cold, full envelope) | met | envloop |
 | Test-mode phase margin | at least 50 deg | 61.8 deg (ff_cold, full envelope) | met | envloop |
 | Device stress, RF on | at most 100% | 99.1% (ff_cold) | met | linearity |
-| Device stress, mode changes | at most 100% | 153.1% (ff_cold) | missed | modes |
+| Device stress, mode changes | at most 100% | 118.1% (ss_cold), 107.4 at best | missed | modes |
 | Device stress, power-up in three orders | at most 100% | 95.3% (ff_cold, order 2) | met | startup |
 | Settling after enable, against 2 x ENV | at most 2 us | 0.64 us (ss_hot) | met | startup |
 | Logic rail VLOG, idle and clocked | 1.50 to 1.85 V | 1.529 to 1.811 V (ss_hot, ff_cold) | met | startup |
 | Test-bus reading error | at most 3% | 0.34% (ss_cold) | met | testbus |
 | Test-bus error under mismatch | at most 3% | 1.97% (tt, 20 samples) | met | testbus |
-| Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.17 V (ss_cold) | met | modes |
-| Output carrier in test mode | at most -45.5 dBm | -39.9 dBm (ss_hot) | missed | modes |
-| Dummy load back after the carrier stops | at most 10 ns | 9.31 ns (ss_cold) | met | modes |
+| Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.023 V (ss_hot) | met | modes |
+| Output carrier in test mode | at most -45.5 dBm | -58.6 dBm (ss_hot) | met | modes |
+| Dummy load back after the carrier stops | at most 10 ns | 8.85 ns (ss_cold) | met | modes |
 | Drive released after the carrier returns | at most 20 ns | 7.03 ns (ss_cold) | met | modes |
-| VDDE against 2 x ENV while the carrier runs | within 0.3 V | 1.02 V (ss_cold) | missed | modes |
-| Core output, extracted core alone | at least 12 dBm | 12.54 dBm (ss_hot) | met | core (ce_core) |
+| VDDE against 2 x ENV while the carrier runs | within 0.3 V | 0.404 V (ff_cold), 0.340 at best | missed | modes |
+| Core output, extracted core alone | at least 12 dBm | 12.57 dBm (ss_hot) | met | core (ce_core) |
 
 The drawn core passes DRC and LVS, and its planted fault (the deep n-well left out) is caught by
 LVS. The real-number model, the logic bench and the flow of pa_ctrl are not built yet, so their rows
@@ -89,8 +89,11 @@ are not measured. The planted circuit fault (the replica's source on VSS) is cau
 The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
 attempts behind them are in `doc/design_notes.rst`. The shortest bench of each block was also run
 once at the crossings of the specification's ranges (`make crossings`). Its record,
-`doc/crossings.rst`, keeps what each run printed, the misses and the runs that timed out while the
-machine was busy with other simulations, and the misses are listed in `signoff/pending`.
+`doc/crossings.rst`, keeps what each run printed, and its misses (VLOG at ff, 85 C and low supplies,
+the envelope bandwidth at 10% with slow devices and low passives, and function_range everywhere)
+are listed in `signoff/pending`. Under a full CI load, the runs of func, envloop, modes and
+linearity take up to twice the time a run that the architecture allows, which `signoff/pending`
+lists as `bench_time`.
 
 ## The drawn core
 
