@@ -238,7 +238,8 @@ is named in ``signoff/pending``.
        settling passed against whatever final value the run reached.
      - serious
      - The cause was the clamp level, 10 uA through a poly resistor, 0.708 V at ff_cold. It now
-       takes 60% from VDD33 and 40% from the resistor, 0.874 to 0.899 V over the corners. Start-up
+       takes 60% from VDD33 and 40% from the resistor, 0.866 to 0.896 V over the corners in modes
+       with the present error amplifier. Start-up
        settling is measured against 2 x ENV.
      - test_bus at ff_cold; startup
    * - R20
@@ -315,7 +316,7 @@ Review of the changed plan
    * - R29
      - An ENV clamp at 1.0 V puts the drain near 7.1 V.
      - minor
-     - The clamp lies between 0.874 and 0.899 V at the four corners.
+     - The clamp lies between 0.866 and 0.896 V at the four corners (modes).
      - stress_modes (modes, ENV at 1.0 V and 1.8 V)
    * - R30
      - A single follower on the pass gate cannot cover its range at both process ends.

@@ -8,7 +8,8 @@ output amplitude follows the envelope. A self-biased control circuit holds the c
 threshold above VDDE, which keeps the switch node near VDDE at every envelope level, and a
 neutralising capacitor fed from the transformer's antiphase end cancels the drive that leaks through
 the switch's gate-drain capacitance. With the drawn core, AM-PM from 10% to 100% envelope reads
-3.6 degrees at worst (ss_cold) and 1.1 at best, within the 5 degree row at every corner. The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
+3.6 degrees at worst (ss_cold) and 1.1 at best in the clean-clone run of the results below,
+within the 5 degree row at every corner. The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
 Stage" (Tsou, Wuen and Wen), sections 2 to 4.
 
 ```
@@ -22,7 +23,7 @@ Stage" (Tsou, Wuen and Wen), sections 2 to 4.
                                cascode gate VG = VDDE + Vth     DRAIN ─[outnet: series C]─ RFOUT 50 ohm
  IBIAS ─►[bias]─► erramp, control circuit, driver, cardet
  EN TEST SEL CLK RST_N ─►[lograil: receivers]─►[ctrl: pa_ctrl on VLOG]─► EN_DRV, DRIVE
- VDD18 ─►[lograil]─► VLOG 1.52 to 1.81 V       └─►[lvlshift, VDD18 detector]─► EN_MOD, EN_CTRL, DUMMY
+ VDD18 ─►[lograil]─► VLOG 1.53 to 1.81 V       └─►[lvlshift, VDD18 detector]─► EN_MOD, EN_CTRL, DUMMY
  VDDE, VG ─►[testbus]─► ATB
 ```
 
@@ -150,7 +151,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|---|---|
 | RFIN | input | 0 dBm from 50 ohm | Phase-modulated carrier, 2.40 to 2.48 GHz |
 | RFOUT | output | 50 ohm | Output |
-| ENV | input | 0.08 to 0.8 V | Envelope, VDDE = 2 x ENV, clamped between 0.874 and 0.899 V |
+| ENV | input | 0.08 to 0.8 V | Envelope, VDDE = 2 x ENV, clamped between 0.866 and 0.896 V (modes, the run of the results) |
 | IBIAS | input | 10 uA into the pin | Reference current |
 | EN | input | 1.8 V logic | Enable |
 | TEST | input | 1.8 V logic | Test mode: drive gated off, test bus connected |
