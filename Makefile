@@ -65,3 +65,8 @@ envloop_agreement: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Place and route pa_ctrl in the stock flow, outside signoff
+.PHONY: flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) tclsh flow/ctrl_flow.tcl
