@@ -27,3 +27,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.5
+
+# Ports
+# Every pin meets a receiver or a kit buffer right beside the block, so the flow adds no port
+# buffers. That takes about 0.7 ns off the carrier's path to drive and dummy.
+export DONT_BUFFER_PORTS = 1
