@@ -86,6 +86,6 @@ foreach corner {slow fast} {
 step "[dict get $figures cells] cells, [dict get $figures area_um2] um2 of cells"
 
 # Print the figures
-puts [format "slack_slow_ns = %.3f" $slack(slow)]
-puts [format "slack_fast_ns = %.3f" $slack(fast)]
+puts "slack_slow_ns = [flow::slack_text $slack(slow)]"
+puts "slack_fast_ns = [flow::slack_text $slack(fast)]"
 puts "route_violations = $violations"

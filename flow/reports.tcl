@@ -117,3 +117,9 @@ proc flow::timing_figures {text} {
     dict set figures worst_slack_ns [expr {min($setup, $hold)}]
     return $figures
 }
+
+# Print a slack in ns, rounded down to the picosecond
+# A slack that misses by a fraction of a picosecond must never print as zero.
+proc flow::slack_text {slack} {
+    return [format %.3f [expr {floor($slack * 1000.0 + 1e-9) / 1000.0}]]
+}

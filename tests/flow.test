@@ -90,6 +90,10 @@ test timing-empty {an empty session fails} -body {
     timing_case ""
 } -returnCodes error -match glob -result {*no period_ns*}
 
+test slack-round-down {a slack short by a fraction of a picosecond prints as a miss} -body {
+    list [flow::slack_text -0.0004] [flow::slack_text 0.0004] [flow::slack_text 0.66594] [flow::slack_text -0.25]
+} -result {-0.001 0.000 0.665 -0.250}
+
 test variables-read {the flow's printed variables are read by name} -body {
     set text "make: Entering directory '/x'\nSLOW_LIB_FILES: /lib/slow.lib\nRESULTS_DIR: /work/results\n"
     set values [flow::variables $text {SLOW_LIB_FILES RESULTS_DIR}]
