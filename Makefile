@@ -65,3 +65,10 @@ envloop_agreement: all
 
 clean:
 	rm -rf $(BUILD)
+
+# OFDM error vector of the real-number model, kept in doc/
+.PHONY: evm
+EVM_PARAMS ?= tests/cases/model_linear.txt
+
+evm:
+	tclsh bench/evm.tcl $(BUILD)/evm $(EVM_PARAMS) doc/model_evm.txt

@@ -213,15 +213,22 @@ module arbrix_pa #(
                  loop_fn_hz / 1e6, loop_zeta);
     endtask
 
+    // Envelope loop, d2v/dt2 = wn^2 (target - v) - 2 zeta wn dv/dt
+    function automatic real acceleration(input real target, input real v, input real dv_dt);
+        real wn;
+        wn = 2.0 * PI * loop_fn_hz;
+        return wn * wn * (target - v) - 2.0 * loop_zeta * wn * dv_dt;
+    endfunction
+
     // Advance the analog side by one step
     task automatic advance;
-        real dt;
-        real wn;
-        real target;
+        real  dt;
+        real  target;
+        real  k1_v, k2_v, k3_v, k4_v;
+        real  k1_s, k2_s, k3_s, k4_s;
         logic switching;
 
         dt = STEP_NS * 1e-9;
-        wn = 2.0 * PI * loop_fn_hz;
 
         // Delay the detector output, inertially
         if (detector_seen !== detector_last) begin
@@ -232,14 +239,22 @@ module arbrix_pa #(
                 (detector_last ? CARRIER_START_NS : CARRIER_LOSS_NS) - 0.5 * STEP_NS)
             carrier = detector_last;
 
-        // Follow the target through the envelope loop
+        // Follow the target through the envelope loop, by fourth-order Runge-Kutta
         // target = 2 min(ENV, env_full),  d2v/dt2 = wn^2 (target - v) - 2 zeta wn dv/dt
         if (en_mod && biased && vdd33_ok) begin
             target = 2.0 * (env - vss < env_full_v ? env - vss : env_full_v);
             if (target < 0.0)
                 target = 0.0;
-            slope = slope + dt * (wn * wn * (target - vdde) - 2.0 * loop_zeta * wn * slope);
-            vdde  = vdde + dt * slope;
+            k1_v = slope;
+            k1_s = acceleration(target, vdde, slope);
+            k2_v = slope + 0.5 * dt * k1_s;
+            k2_s = acceleration(target, vdde + 0.5 * dt * k1_v, k2_v);
+            k3_v = slope + 0.5 * dt * k2_s;
+            k3_s = acceleration(target, vdde + 0.5 * dt * k2_v, k3_v);
+            k4_v = slope + dt * k3_s;
+            k4_s = acceleration(target, vdde + dt * k3_v, k4_v);
+            vdde  = vdde + dt / 6.0 * (k1_v + 2.0 * k2_v + 2.0 * k3_v + k4_v);
+            slope = slope + dt / 6.0 * (k1_s + 2.0 * k2_s + 2.0 * k3_s + k4_s);
         end else begin
             // dv/dt = -v / tau
             vdde  = vdde * $exp(-STEP_NS / DECAY_NS);
