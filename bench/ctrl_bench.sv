@@ -346,6 +346,32 @@ module ctrl_bench;
         wait_settled();
         expect_running("VDD18 back");
 
+        // IBIAS lost while running
+        $display("Case: IBIAS lost");
+        #17.1 vdde_peak = dut.vdde;
+        ibias = 0.0;
+        #150.0;
+        check(dut.vdde < 0.1 * vdde_peak, $sformatf("IBIAS lost: VDDE falls to %0.3f V", dut.vdde));
+        check(!dut.carrier && !dut.drive && rfout_amp == 0.0, "IBIAS lost: no carrier seen, drive gated");
+        #9.1 ibias = 10e-6;
+        wait_settled();
+        expect_running("IBIAS back");
+
+        // Power-up with TEST already high, as a tester does
+        $display("Case: power-up in test mode");
+        #23.9 en = 1'b0;
+        #101.3 test = 1'b1;
+        sel = 1'b0;
+        #37.7 en = 1'b1;
+        start = $realtime;
+        wait_ready("power-up in test mode");
+        wait_settled();
+        check(drive_rose < start, "power-up in test mode: the drive is never released");
+        expect_test("power-up in test mode", 1'b0);
+        #14.3 test = 1'b0;
+        wait_settled();
+        expect_running("power-up in test mode, exit");
+
         // Report, counting the two watches as checks
         checks += 2;
         $display("ctrl_bench: %0d checks, %0d failures", checks, failures);
