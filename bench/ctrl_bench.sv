@@ -168,7 +168,7 @@ module ctrl_bench;
         realtime leave;
         string   name;
         name = $sformatf("test SEL=%0d", first_sel);
-        $display("Case: test entry and exit, SEL = %0d", first_sel);
+        $display("Case: test entry and exit with SEL at %0d", first_sel);
 
         #17.9 sel = first_sel;
         #23.3 test = 1'b1;
