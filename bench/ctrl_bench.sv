@@ -252,6 +252,7 @@ module ctrl_bench;
     initial begin
         realtime start;
         real     vdde_peak;
+        real     peak_ns;
         int      count;
 
         // Power-up, EN and RST_N already high while VDD18 is missing
@@ -306,6 +307,27 @@ module ctrl_bench;
                          drive_rose - start));
         wait_settled();
         expect_running("carrier return");
+
+        // Envelope step against the second-order response of the linear parameters
+        // Overshoot exp(-pi zeta / sqrt(1 - zeta^2)) = 4.60% and peak at 1 / (2 fn sqrt(1 - zeta^2)) = 28.0 ns
+        $display("Case: envelope step");
+        #21.7 env = 0.7;
+        start = $realtime;
+        vdde_peak = 0.0;
+        peak_ns = 0.0;
+        for (count = 0; count < 1000; count++) begin
+            #0.1;
+            if (dut.vdde > vdde_peak) begin
+                vdde_peak = dut.vdde;
+                peak_ns = $realtime - start;
+            end
+        end
+        check(near((vdde_peak - 1.4) / 0.2, 0.046, 0.003),
+              $sformatf("envelope step: overshoot %0.2f%% of the step", 100.0 * (vdde_peak - 1.4) / 0.2));
+        check(near(peak_ns, 28.0, 0.6), $sformatf("envelope step: peak after %0.2f ns", peak_ns));
+        #13.7 env = 0.6;
+        wait_settled();
+        expect_running("envelope step back");
 
         // Test mode on either bus source
         walk_test_mode(1'b0);
