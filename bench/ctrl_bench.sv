@@ -126,7 +126,7 @@ module ctrl_bench;
         shorted_before = shorted_now;
     end
 
-    // Wait for a condition, a bounded number of nanoseconds
+    // Wait for ready, at most 2 us, then for the loop to settle
     task automatic wait_ready(input string what);
         int count;
         for (count = 0; count < 2000 && !dut.ready; count++)

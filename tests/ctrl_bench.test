@@ -13,7 +13,7 @@ proc read_case {name} {
     return $text
 }
 
-# Run the testbench in a fresh folder, quietly
+# Run the testbench in a fresh folder
 proc run_bench {parameters} {
     set folder [makeDirectory ctrl_bench_run]
     try {
@@ -23,7 +23,7 @@ proc run_bench {parameters} {
     }
 }
 
-# Summary of a log
+# Read the summary of a log
 test summary-pass {a clean log reads no failures} -body {
     ctrl_bench::summary [read_case ctrl_bench_pass.txt]
 } -result {checks 128 failures 0}
@@ -52,12 +52,12 @@ test summary-empty {an empty log fails} -body {
     ctrl_bench::summary ""
 } -returnCodes error -match glob -result {*did not reach its end*}
 
-# Whole testbench on the linear model
+# Run the whole testbench on the linear model
 test bench-linear {the sequencer passes every check on the linear model} -body {
     run_bench [file join $cases model_linear.txt]
 } -match glob -output * -result {checks * failures 0}
 
-# Parameter files that the model must refuse
+# Refuse broken parameter files
 foreach {name file message} {
     missing  no_such_model.txt       {*cannot open parameter file*}
     swapped  model_keys_swapped.txt  {*expected 'loop_fn_hz VALUE'*}

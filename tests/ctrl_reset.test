@@ -13,7 +13,7 @@ proc read_case {name} {
     return $text
 }
 
-# Summary of a log
+# Read the summary of a log
 test reset-summary-pass {a clean log reads no unknown output} -body {
     ctrl_reset::summary [read_case ctrl_reset_pass.txt]
 } -result {checks 342 unknown 0}
@@ -34,7 +34,7 @@ test reset-summary-disagree {a summary that hides a listed unknown output fails}
     ctrl_reset::summary [read_case ctrl_reset_disagree.txt]
 } -returnCodes error -match glob -result {*counts 0 unknown outputs but 1 are listed*}
 
-# Whole test on the RTL and on the gate-level netlist
+# Run the whole test on the RTL and on the gate-level netlist
 test reset-run {the RTL and the netlist leave no output unknown} -body {
     set folder [makeDirectory ctrl_reset_run]
     ctrl_reset::run $folder
@@ -42,7 +42,7 @@ test reset-run {the RTL and the netlist leave no output unknown} -body {
     removeDirectory ctrl_reset_run
 } -output * -match glob -result 0
 
-# The same test with reset never asserted must see the netlist's flops unknown
+# Leave reset unasserted, and the netlist's flops must read unknown
 test reset-missing {without reset the netlist's outputs read unknown} -body {
     set folder [makeDirectory ctrl_reset_none]
     set channel [open [file join $ctrl_reset::root bench ctrl_reset.sv] r]

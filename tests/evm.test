@@ -89,7 +89,7 @@ test evm-demodulate-short {a short output fails} -body {
     evm::demodulate [lrange $signal 0 end-1] 2
 } -returnCodes error -match glob -result {*5119 samples, not 5120*}
 
-# Stimulus and response files
+# Write and read the files of the testbench
 test evm-stimulus {the envelope peaks at full scale and the phase lags by the delay} -body {
     set path [makeFile {} evm_stimulus.txt]
     evm::write_stimulus $path $signal 0.8 2
