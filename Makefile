@@ -70,3 +70,10 @@ clean:
 .PHONY: flow
 flow:
 	PDK_ROOT=$(PDK_ROOT) tclsh flow/ctrl_flow.tcl
+
+# OFDM error vector of the real-number model, kept in doc/
+.PHONY: evm
+EVM_PARAMS ?= tests/cases/model_linear.txt
+
+evm:
+	tclsh bench/evm.tcl $(BUILD)/evm $(EVM_PARAMS) doc/model_evm.txt
