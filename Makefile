@@ -71,9 +71,18 @@ clean:
 flow:
 	PDK_ROOT=$(PDK_ROOT) tclsh flow/ctrl_flow.tcl
 
-# OFDM error vector of the real-number model, kept in doc/
-.PHONY: evm
-EVM_PARAMS ?= tests/cases/model_linear.txt
+# Model AM-AM and AM-PM at 1% steps over the four corners, kept in doc/
+.PHONY: model_curves
+model_curves: all
+	tclsh bench/model_curves.tcl doc/model_curves.txt
 
-evm:
+# OFDM error vector of the real-number model with the parameters of its block runs at tt, kept in doc/
+.PHONY: evm
+MODEL_TT := $(BUILD)/signoff/arbrix.sim.model/spec/model/tt/params.txt
+EVM_PARAMS ?= $(MODEL_TT)
+
+$(MODEL_TT): all
+	signoff sim signoff/arbrix.toml model --corner tt --samples 0
+
+evm: $(EVM_PARAMS)
 	tclsh bench/evm.tcl $(BUILD)/evm $(EVM_PARAMS) doc/model_evm.txt

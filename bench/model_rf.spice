@@ -36,7 +36,9 @@ vcarrier rf_s 0 sin(0 {rf_amp} 2.44e9 {t_rf})
 rrf rf_s rf_x 50
 vrf rfin rf_x 0
 
-* stage supply, rising through 14 levels from 0 to 1.68 V through 0.2 ohm
+* stage supply, rising through 14 levels from 0 to 1.68 V
+* The modulator's pass device is a current source at the carrier, so the supply reaches VDDE
+* through 10 nH, damped by 20 ohm so each level settles in a few ns.
 * The carrier waits 200 ns, because the cascode gate's 25 pF bypass charges from the control
 * circuit's 200 uA. Each level is held for 20 ns, long enough for the feed coil and bypass to
 * settle, and the first for 40 ns while the driver tanks start.
@@ -48,7 +50,9 @@ vvdde vdde_s 0 pwl(0 0 {t_rf+first} 0
 + {t_rf+first+8*hold} 0.64 {t_rf+first+8*hold+0.5n} 0.8 {t_rf+first+9*hold} 0.8 {t_rf+first+9*hold+0.5n} 1.008
 + {t_rf+first+10*hold} 1.008 {t_rf+first+10*hold+0.5n} 1.28 {t_rf+first+11*hold} 1.28 {t_rf+first+11*hold+0.5n} 1.6
 + {t_rf+first+12*hold} 1.6 {t_rf+first+12*hold+0.5n} 1.68)
-rvdde vdde_s vdde 0.2
+rvdde vdde_s vdde_f 0.2
+lvdde vdde_f vdde 10n
+rdamp vdde_f vdde 20
 
 * blocks of the RF path with the loads they see in the amplifier
 xbias ibias en_bias ib_amp ib_ctrl ib_drv ib_det vdd18 0 bias
