@@ -65,3 +65,12 @@ envloop_agreement: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Datasheet plots from the folder of a whole sign-off run, kept in doc/
+RUN ?= $(BUILD)/signoff/arbrix
+
+.PHONY: plots
+
+plots:
+	@command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox
+	tclsh doc/plots/plots.tcl $(RUN) $(BUILD)/plots doc
