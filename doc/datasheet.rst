@@ -1,0 +1,820 @@
+Arbrix datasheet
+================
+
+Arbrix is a polar-modulated class-E power amplifier for the 2.4 GHz transmitter of a SKY130 radio
+chip. You deliver the phase-modulated carrier at RFIN and the envelope as a voltage at ENV. A
+class-F driver squares the carrier and switches a cascode class-E stage through a centre-tapped
+interstage transformer. An amplitude modulator sets the stage supply VDDE to twice ENV, so the
+output amplitude follows the envelope. A self-biased control circuit holds the cascode gate VG one
+threshold above VDDE, which keeps the switch node near VDDE at every envelope level. A neutralising
+capacitor, fed from the antiphase end of the transformer, cancels the drive that leaks through the
+switch's gate-drain capacitance. The technique follows "A Polar Modulated CMOS Class-E Amplifier
+with a Class-F Driver Stage", sections 2 to 4.
+
+Block diagram
+-------------
+
+::
+
+    RFIN ─┬─[cf_driver]─[interstage transformer]─┬─ GSW ── switch gate
+          │     VDRV   centre tap: 130 ohm to bias └─ GSWB ─ CN and dummy gate (antiphase)
+          └─[cardet]─► CARRIER                              ▼
+    ENV ─[clamp 0.89 V]─►[erramp]─►[passdev]─ VDDE ─┬─[feed coil]─┬─[ce_core, drawn: M1 nfet_01v8 switch,
+                           ▲ VDD33     │ VPA33  │    │             │  CN to the switch node, 3.5 mm
+                           └ RF low-pass, divider   f0 trap        │  g5v0d10v5 cascode in deep n-well,
+                                      dummy load (50 ns ramp)     │  replicas, 25 pF gate bypass]
+                                  cascode gate VG = VDDE + Vth     DRAIN ─[outnet: series C]─ RFOUT 50 ohm
+    IBIAS ─►[bias]─► erramp, control circuit, driver, cardet
+    EN TEST SEL CLK RST_N ─►[lograil: receivers]─►[ctrl: pa_ctrl on VLOG]─► EN_DRV, DRIVE
+    VDD18 ─►[lograil]─► VLOG 1.53 to 1.81 V       └─►[lvlshift, VDD18 detector]─► EN_MOD, EN_CTRL, DUMMY
+    VDDE, VG ─►[testbus]─► ATB
+
+The output network is the 1.6 nH feed coil and a series MIM capacitor into 50 ohm. An f0 trap
+(0.25 nH and 17 pF) on VDDE returns the carrier that the finite-DC feed sends back into the
+supply. The coils and the output network are SPICE models with a Q of 10 at 2.44 GHz and stay
+outside the drawn core, so you must place equivalent coils beside it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 22 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - input
+     - 0 dBm from 50 ohm
+     - Phase-modulated carrier, 2.40 to 2.48 GHz
+   * - RFOUT
+     - output
+     - 50 ohm
+     - Output
+   * - ENV
+     - input
+     - 0.08 to 0.8 V
+     - Envelope. VDDE follows 2 x ENV, so 0.8 V is full envelope.
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - Reference current
+   * - EN
+     - input
+     - 1.8 V logic
+     - Enable
+   * - TEST
+     - input
+     - 1.8 V logic
+     - Test mode: drive gated off, test bus connected
+   * - SEL
+     - input
+     - 1.8 V logic
+     - Bus source: 0 for VDDE, 1 for the cascode gate VG
+   * - CLK
+     - input
+     - 1.8 V logic, 32 MHz
+     - Sequencer clock
+   * - RST_N
+     - input
+     - 1.8 V logic
+     - Asynchronous reset, active low
+   * - ATB
+     - analog
+     - 0 to 3.3 V
+     - Analog test bus, high impedance outside test mode
+   * - VPA33
+     - supply
+     - 3.3 V
+     - Pass device, so the power of the class-E stage
+   * - VDD33
+     - supply
+     - 3.3 V
+     - Error amplifier input stage, control circuit, test bus, level shifters
+   * - VDRV
+     - supply
+     - 1.8 V
+     - Driver
+   * - VDD18
+     - supply
+     - 1.8 V
+     - Bias, and the logic through the internal rail VLOG
+   * - VSS
+     - ground
+     -
+     - One ground for every block
+
+Operating conditions
+--------------------
+
+The corners under "Electrical characteristics" combine the ends of these ranges. Every figure was
+simulated at 2.44 GHz with 0 dBm available at RFIN, and the band edges (2.40 and 2.48 GHz) were not
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VPA33 and VDD33
+     - 2.97
+     - 3.3
+     - 3.63
+     - V
+   * - VDRV and VDD18
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Carrier frequency at RFIN
+     - 2.40
+     - 2.44
+     - 2.48
+     - GHz
+   * - Available carrier power at RFIN, from 50 ohm
+     -
+     - 0
+     -
+     - dBm
+   * - ENV while the carrier runs
+     - 0.08
+     -
+     - 0.8
+     - V
+   * - IBIAS, into the pin
+     -
+     - 10
+     -
+     - uA
+   * - CLK
+     -
+     - 32
+     -
+     - MHz
+   * - Load at RFOUT
+     -
+     - 50
+     -
+     - ohm
+
+ENV is clamped inside Arbrix (see "ENV clamp level" below), so a steady envelope above full scale
+holds VDDE near twice the clamp level. A step above full scale overshoots, as "What is not met"
+describes, so you should keep ENV within 0.8 V. Keep ENV at 10% of full scale or more while the
+carrier runs (see "Recovery from zero envelope").
+
+Electrical characteristics
+--------------------------
+
+The figures come from two sign-off runs of commit ada6884.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Run
+     - Command
+     - View
+   * - S
+     - ``signoff run signoff/arbrix.toml --only spec -j 3``
+     - Whole circuit. ce_core is simulated as extracted from its layout (wiring capacitance, parallel
+       fingers joined), and every other block as its transistor-level schematic with junction areas
+       and estimated wire loads.
+   * - C
+     - ``signoff run signoff/ce_core.toml --only spec -j 2``
+     - ce_core alone, extracted, with its interstage drive, feed and output network, at tt, ss_hot
+       and ff_cold
+
+The sign-off table of run S labels its figures as schematic, because every block but ce_core is a
+schematic there. The netlist in each of its run folders holds the extraction of ce_core.
+
+Typ is the tt corner. Min and Max are the least and greatest value over the corners of the run, and
+each names the corner where it was found. Full envelope is ENV = 0.8 V. A mismatch row gives the
+least and greatest of its samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 30 30 16
+
+   * - Corner
+     - Process
+     - VDRV and VDD18
+     - VPA33 and VDD33
+     - Temperature
+   * - tt
+     - tt
+     - 1.8 V
+     - 3.3 V
+     - 27 C
+   * - ss_hot
+     - ss, high R and C
+     - 1.62 V
+     - 2.97 V
+     - 85 C
+   * - ss_cold
+     - ss, high R and C
+     - 1.62 V
+     - 2.97 V
+     - -40 C
+   * - ff_cold
+     - ff, low R and C
+     - 1.98 V
+     - 3.63 V
+     - -40 C
+
+Output and efficiency
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 6 14 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Output power at full envelope, into 50 ohm
+     - 12.64 (ss_hot)
+     - 13.66
+     - 14.51 (ff_cold)
+     - dBm
+     - 12 min at ss_hot
+     - S, linearity
+   * - Output power at full envelope, ce_core alone
+     - 12.57 (ss_hot)
+     - 13.59
+     - 14.64 (ff_cold)
+     - dBm
+     - 12 min at ss_hot
+     - C, core
+   * - RF power delivered into RFIN, 0 dBm available
+     - -3.47 (ff_cold)
+     - -1.16
+     - -0.03 (ss_hot)
+     - dBm
+     -
+     - S, linearity
+   * - PAE at full envelope
+     - 27.15 (ss_hot)
+     - 29.89
+     - 31.70 (ss_cold)
+     - %
+     - 25 min; 35 min at tt as a stretch, not met
+     - S, linearity
+   * - Overall efficiency, all four supplies, full envelope
+     - 13.54 (ff_cold)
+     - 15.11
+     - 17.94 (ss_cold)
+     - %
+     -
+     - S, linearity
+   * - Stage power from VDDE, full envelope
+     - 60.7 (ss_hot)
+     - 71.5
+     - 89.1 (ff_cold)
+     - mW
+     -
+     - S, linearity
+   * - Driver power from VDRV, full envelope
+     - 3.21 (ss_hot)
+     - 3.55
+     - 4.22 (ss_cold)
+     - mW
+     -
+     - S, linearity
+   * - Modulator loss, full envelope
+     - 52.1 (ss_hot)
+     - 75.9
+     - 112.8 (ff_cold)
+     - mW
+     -
+     - S, linearity
+   * - Driver, modulator quiescent, bias and control power
+     - 8.39 (ss_hot)
+     - 9.45
+     - 10.11 (ff_cold)
+     - mW
+     - 28 max at tt
+     - S, linearity
+   * - Output change from 100% to 10% envelope
+     - 23.74 (ss_cold)
+     - 25.53
+     - 26.07 (ss_hot)
+     - dB
+     - 18 to 22, not met
+     - S, func
+   * - Output at zero envelope, against full envelope
+     - -61.88 (ff_cold)
+     - -57.04
+     - -54.24 (ss_hot)
+     - dB
+     - -50 max
+     - S, func
+   * - Second harmonic at full envelope
+     - -15.10 (ss_hot)
+     - -12.72
+     - -9.92 (ff_cold)
+     - dBc
+     -
+     - S, linearity
+   * - Third harmonic at full envelope
+     - -29.65 (ss_hot)
+     - -26.83
+     - -24.12 (ff_cold)
+     - dBc
+     -
+     - S, linearity
+
+Linearity
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 6 14 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - AM-PM, 10% to 100% envelope, peak to peak
+     - 1.12 (ff_cold)
+     - 2.07
+     - 3.63 (ss_cold)
+     - deg
+     - 5 max; 3 max as a stretch, not met at ss_cold
+     - S, linearity
+   * - AM-AM, deviation from a straight-line fit
+     - 0.50 (tt)
+     - 0.50
+     - 0.76 (ss_cold)
+     - dB
+     - 1 max
+     - S, linearity
+   * - AM-PM under mismatch, 6 samples at tt
+     - 2.06
+     -
+     - 2.24 (sample 5)
+     - deg
+     - 5 max
+     - S, linearity
+   * - AM-AM under mismatch, 6 samples at tt
+     - 0.49
+     -
+     - 0.56 (sample 1)
+     - dB
+     - 1 max
+     - S, linearity
+
+Envelope path
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 6 14 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Bandwidth from ENV to VDDE, 10% envelope
+     - 18.56 (ss_hot)
+     - 27.79
+     - 34.26 (ss_cold)
+     - MHz
+     - 20 min, not met at ss_hot
+     - S, envloop
+   * - Bandwidth from ENV to VDDE, full envelope
+     - 58.34 (ss_hot)
+     - 85 or more
+     - 85 or more
+     - MHz
+     - 20 min
+     - S, envloop
+   * - Loop crossing, 10% envelope
+     - 15.54 (ss_hot)
+     - 16.65
+     - 20.13 (ff_cold)
+     - MHz
+     -
+     - S, envloop
+   * - Loop crossing, full envelope
+     - 24.98 (ss_hot)
+     - 27.33
+     - 40.08 (ff_cold)
+     - MHz
+     -
+     - S, envloop
+   * - Loop phase margin, 10% envelope
+     - 74.89 (ff_cold)
+     - 87.24
+     - 87.99 (ss_hot)
+     - deg
+     - 50 min
+     - S, envloop
+   * - Loop phase margin, full envelope
+     - 52.61 (ff_cold)
+     - 62.95
+     - 63.58 (ss_cold)
+     - deg
+     - 50 min
+     - S, envloop
+   * - Loop phase margin in test mode, 10% envelope
+     - 67.91 (ff_cold)
+     - 70.85
+     - 73.78 (ss_hot)
+     - deg
+     - 50 min
+     - S, envloop
+   * - Loop phase margin in test mode, full envelope
+     - 61.75 (ff_cold)
+     - 64.33
+     - 65.48 (ss_hot)
+     - deg
+     - 50 min
+     - S, envloop
+   * - Carrier on VDDE at full envelope, fundamental, peak to peak
+     - 10.83 (ff_cold)
+     - 14.42
+     - 33.56 (ss_cold)
+     - mV
+     - 20 max, not met at ss_hot and ss_cold
+     - S, linearity
+   * - Carrier on the feedback node at full envelope, peak to peak
+     - 1.19 (ff_cold)
+     - 1.23
+     - 2.33 (ss_cold)
+     - mV
+     -
+     - S, linearity
+   * - ENV clamp level
+     - 0.866 (ss_hot)
+     - 0.883
+     - 0.896 (ff_cold)
+     - V
+     - 0.82 to 0.95
+     - S, modes
+   * - VDDE away from twice the clamped ENV while the carrier runs
+     - 0.340 (ss_cold)
+     - 0.370
+     - 0.404 (ff_cold)
+     - V
+     - 0.3 max, not met
+     - S, modes
+
+Device voltages, against the rating of each device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 6 14 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Worst device, carrier on, every level
+     - 90.5 (ss_hot)
+     - 94.4
+     - 99.1 (ff_cold)
+     - %
+     - 100 max
+     - S, linearity
+   * - Worst device, envelope steps, ENV over range, test mode and EN toggled
+     - 107.4 (ss_hot)
+     - 112.5
+     - 118.1 (ss_cold)
+     - %
+     - 100 max, not met
+     - S, modes
+   * - Worst device, power-up in three supply orders
+     - 83.0 (ss_hot, order 2)
+     - 89.5 (order 0)
+     - 95.3 (ff_cold, order 2)
+     - %
+     - 100 max
+     - S, startup
+
+Start-up and carrier detection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 6 14 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Settling of VDDE and VG after EN, within 1%
+     - 0.561 (ff_cold, order 2)
+     - 0.599 (order 0)
+     - 0.642 (ss_hot, order 0)
+     - us
+     - 2 max
+     - S, startup
+   * - Logic rail VLOG, idle and clocked
+     - 1.529 (ss_hot)
+     - 1.661 to 1.685
+     - 1.811 (ff_cold)
+     - V
+     - 1.50 to 1.85
+     - S, startup
+   * - Dummy load back on VDDE after the carrier stops
+     - 4.62 (ff_cold)
+     - 5.92
+     - 8.85 (ss_cold)
+     - ns
+     - 10 max
+     - S, modes
+   * - Drive released after the carrier returns
+     - 4.76 (ff_cold)
+     - 5.77
+     - 7.03 (ss_cold)
+     - ns
+     - 20 max
+     - S, modes
+
+Test bus and gated drive
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 6 14 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Test-bus reading error, forced 10%, 50% and 100%
+     - 0.317 (ss_hot)
+     - 0.335
+     - 0.341 (ss_cold)
+     - %
+     - 3 max
+     - S, testbus
+   * - Test-bus reading error under mismatch, 20 samples at tt
+     - 0.18
+     -
+     - 1.97 (sample 5)
+     - %
+     - 3 max
+     - S, testbus
+   * - Switch-gate peak in test mode, 0 dBm at RFIN
+     - 0.008 (ff_cold)
+     - 0.013
+     - 0.023 (ss_hot)
+     - V
+     - 0.3 max
+     - S, modes
+   * - Output carrier in test mode, 0 dBm at RFIN
+     - -75.9 (ff_cold)
+     - -66.7
+     - -58.6 (ss_hot)
+     - dBm
+     - -45.5 max
+     - S, modes
+
+The output network has no harmonic filter, so you must filter the second harmonic at RFOUT
+before the antenna.
+
+Plots
+-----
+
+Each plot is drawn from run S by ``make plots RUN=FOLDER``, where FOLDER is the output folder of
+the run. The target runs ``doc/plots/plots.tcl``, which reads the figures that each testbench
+printed and the waveforms it wrote, and hands the reduced data to gnuplot. Before it draws, the
+script checks its own readings of the output amplitude at each level, and of the full-envelope
+power, PAE and harmonics, against the figures that the testbench printed.
+
+.. figure:: am_am.png
+
+   AM-AM. Output amplitude at the carrier against ENV at the six static levels of the linearity
+   testbench, with the straight-line fit of each corner dashed. Run S, extracted core, four
+   corners.
+
+.. figure:: am_pm.png
+
+   AM-PM. Output phase against the input at each level, taken against the phase at full envelope.
+   Run S, extracted core, four corners.
+
+.. figure:: power_pae.png
+
+   Output power and PAE against ENV. At the lowest levels the output lies under the RF input, so
+   PAE is negative there. Run S, extracted core, four corners.
+
+.. figure:: harmonics.png
+
+   Second to fifth harmonics at RFOUT at full envelope. The fourth and fifth are read by the plot
+   script from the same waveform as the printed second and third. Run S, extracted core, four
+   corners.
+
+.. figure:: envloop.png
+
+   Envelope loop gain and phase at the five probe tones with the carrier running, at 10% (solid)
+   and full envelope (dashed). The dashed line on the phase marks 50 degrees of margin. Run S,
+   extracted core, four corners.
+
+.. figure:: startup.png
+
+   Power-up at tt in supply order 0, with EN rising at 3.6 us. Run S, extracted core. The startup
+   testbench does not save the internal enables, so their order is given under "Power-up" instead.
+
+Power-up
+--------
+
+You can bring up the four supplies in any order. While VDD18 is missing, a detector in the 3.3 V
+domain holds the pass gate at VPA33, disables the control circuit and resets the level shifters, so
+VDDE stays at 0 V. The startup testbench ramps each supply over 1 us in three orders (VDD18 first,
+VDD33 and VPA33 first, and VPA33 before VDD33 before VDD18) and raises EN 3.6 us after the start.
+
+Raise EN once the supplies are up and CLK is running. The sequencer pa_ctrl then brings the blocks
+up in the steps below, counted in clocks of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Step
+     - Clocks
+     - What is enabled
+   * - Synchronise EN
+     - 2
+     - nothing
+   * - Bias
+     - 4
+     - bias mirror (EN_BIAS)
+   * - Settle
+     - 10
+     - modulator (EN_MOD) with the dummy load on VDDE (DUMMY), and the control circuit (EN_CTRL)
+       from halfway through
+   * - Drive
+     - 1
+     - driver (EN_DRV)
+   * - Run
+     -
+     - the switch-gate clamp is released (DRIVE) once the carrier detector sees the carrier
+
+At 32 MHz the sequence takes about 0.53 us. The control circuit is enabled late on purpose, so the
+cascode gate stays parked on VDDE through the overshoot of VDDE at enable. The carrier detector
+releases the drive and removes the dummy load over a ramp of about 50 ns, so the modulator sees a
+load exchange rather than a step. EN low or RST_N low clears every enable at once, without the
+clock.
+
+If the carrier stops, the detector puts the dummy load back on VDDE and clamps the switch gate
+without waiting for the clock, and releases them again when the carrier returns.
+
+Test mode and the analog test bus
+---------------------------------
+
+Test mode lets a production tester check the modulator and the control circuit with a DC envelope.
+When TEST rises, it passes a two-clock synchroniser, and the sequencer then gates the drive and puts
+the dummy load on VDDE on the same clock, at most four clocks (125 ns) after TEST. The switch gate
+is held low whatever arrives at RFIN, and the modulator keeps running at the ENV that you force.
+When TEST falls, the drive and the dummy load are exchanged on one clock again.
+
+In test mode ATB carries VDDE while SEL is low and the cascode gate VG while SEL is high. SEL also
+passes a two-clock synchroniser, and the bus switches break-before-make with one clock open. Read
+ATB at least 0.45 us after SEL changes, which is when the testbus testbench reads it, with a tester
+load of 10 Mohm in parallel with 10 pF. Take 2 x ENV as the reference for a VDDE reading. Outside
+test mode ATB is high impedance.
+
+Recovery from zero envelope
+---------------------------
+
+ENV below 10% of full scale lies outside the operating range. With ENV at 0 V the error amplifier
+drives the pass gate to VPA33 and its output stage saturates, and it leaves saturation slowly when
+ENV rises again, so the output lags the envelope, as the design notes record under "The supply
+leaves zero envelope slowly". No testbench of the sign-off run measures this recovery, so this
+datasheet gives no figure for it. Between bursts you should therefore hold ENV at 10% of full scale
+or more rather than at zero. Note that VDDE also falls slowly once ENV is
+taken to zero, and the func testbench reads the feedthrough about 140 ns after that step.
+
+What is not met
+---------------
+
+The rows below miss the specification's limit in run S. They stay open until they are met, and
+each has several recorded attempts in the design notes under "Rows still missed".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 14 40
+
+   * - Row
+     - Limit
+     - Worst
+     - Best
+     - Cause
+   * - Output change from 100% to 10% envelope
+     - 18 to 22 dB
+     - 26.07 dB (ss_hot)
+     - 23.74 dB (ss_cold)
+     - The 10% output sits about 5 dB under the line through full envelope. A block testbench in
+       the design notes reads 0.57 of output per volt of VDDE at 10% against 0.95 at full envelope
+       (tt). More cascode overdrive at 10% raises AM-PM and the switch node.
+   * - Envelope bandwidth at 10%
+     - 20 MHz min
+     - 18.56 MHz (ss_hot)
+     - 34.26 MHz (ss_cold)
+     - The loop crosses at 15.5 MHz at ss_hot. In the attempts of the design notes, a smaller
+       Miller capacitor that meets the row leaves 48.5 degrees of margin at ff_cold and full
+       envelope.
+   * - Device voltage in mode changes
+     - 100% max
+     - 118.1% (ss_cold)
+     - 107.4% (ss_hot)
+     - After ENV steps above full scale, the ENV clamp acts late, so VDDE overshoots and the
+       cascode gate follows.
+   * - VDDE away from twice the clamped ENV
+     - 0.3 V max
+     - 0.404 V (ff_cold)
+     - 0.340 V (ss_cold)
+     - The ENV clamp acts late. At every corner the worst excursion comes 13 to 17 ns after ENV
+       steps above full scale to 1.0 V, or at ss_hot 11 ns after the step to 1.8 V.
+   * - Carrier on VDDE at full envelope
+     - 20 mV max
+     - 33.56 mV (ss_cold)
+     - 10.83 mV (ff_cold)
+     - The f0 trap detunes at the high-capacitance corners, and a larger trap lifts the switch node
+       at ff_cold over its rating through the envelope loop.
+   * - AM-PM, stretch
+     - 3 deg max
+     - 3.63 deg (ss_cold)
+     - 1.12 deg (ff_cold)
+     - Met at every corner but ss_cold. A stretch row gates nothing.
+   * - PAE at tt, stretch
+     - 35% min
+     - 29.89% (tt)
+     -
+     - A stretch row gates nothing.
+
+The mode-change stress and the VDDE excursion are worst when ENV steps above full scale, which lies
+outside the operating range. You should keep ENV within 0.8 V.
+
+The crossing runs of commit 399203d (``make crossings``, the same view as run S) add the following
+misses at corners between those of run S. Their record is "Crossing runs".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Row
+     - Crossing
+     - Figure
+   * - Logic rail VLOG, 1.50 to 1.85 V
+     - ff_hot_low: ff, 1.62 V and 2.97 V, 85 C
+     - 1.450 V
+   * - Envelope bandwidth at 10%, 20 MHz min
+     - ss_rc_low: ss, 1.8 V and 3.3 V, 27 C, low R and C
+     - 16.76 MHz
+   * - Output change from 100% to 10%, 18 to 22 dB
+     - every crossing
+     - 26.18 dB at ff_hot_low, for example
+
+The rows of the real-number model and of the control logic are not measured yet (see "Model and
+logic").
+
+Drawn core
+----------
+
+The core (ce_core) holds the switch, the cascode and its replicas, the control circuit, the
+neutralising capacitor and the 25 pF gate bypass. It is drawn in Magic from the kit's device
+generators, passes DRC and LVS, and is simulated from its extraction in every whole-circuit
+figure of this datasheet. The coils, the transformer, the output network and the driver tanks stay
+outside it.
+
+.. figure:: ce_core_layout.png
+
+   Layout of ce_core, drawn by ``make picture`` from the built GDS.
+
+Model and logic
+---------------
+
+The real-number model and the rows of the control logic are described in the README.
