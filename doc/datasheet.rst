@@ -272,7 +272,7 @@ Output and efficiency
      - 29.89
      - 31.70 (ss_cold)
      - %
-     - 25 min; 35 min at tt as a stretch, not met
+     - 25 min, and 35 min at tt as a stretch (not met)
      - S, linearity
    * - Overall efficiency, all four supplies, full envelope
      - 13.54 (ff_cold)
@@ -357,7 +357,7 @@ Linearity
      - 2.07
      - 3.63 (ss_cold)
      - deg
-     - 5 max; 3 max as a stretch, not met at ss_cold
+     - 5 max, and 3 max as a stretch (not met at ss_cold)
      - S, linearity
    * - AM-AM, deviation from a straight-line fit
      - 0.50 (tt)
