@@ -114,7 +114,7 @@ proc plots::loop_gain_rows {path} {
     return $rows
 }
 
-# Output power in dBm and PAE in percent over one carrier window
+# Read output power in dBm and PAE in percent over one carrier window
 proc plots::level_power {table start} {
     lassign [run::carrier $table v(rfout) $start] amplitude
     set pout [expr {$amplitude ** 2 / 100.0}]
@@ -126,11 +126,13 @@ proc plots::level_power {table start} {
     return [list [measure::dbm $amplitude 50.0] [expr {100.0 * ($pout - $pin) / $supply}]]
 }
 
-# Harmonics of a column against its fundamental, in dBc
+# Read the harmonics of a column against its fundamental, in dBc
 proc plots::harmonics {table name start orders} {
     set times [measure::column $table time]
     set values [measure::column $table $name]
     lassign [measure::dft $times $values $run::carrier $start $run::cycles] fundamental
+
+    # Refuse under 1 uV, because the DFT of a constant reads about 1e-17 V rather than zero
     if {$fundamental < 1e-6} {
         error "plots: no fundamental on $name at $start"
     }
@@ -145,7 +147,7 @@ proc plots::harmonics {table name start orders} {
     return $result
 }
 
-# Phases unwrapped and taken against the last one
+# Unwrap phases and take them against the last one
 proc plots::relative_phases {phases} {
     set unwrapped [measure::unwrap $phases]
     set reference [lindex $unwrapped end]
@@ -192,7 +194,7 @@ proc plots::color {corner} {
     return [dict get $::plots::colors $corner]
 }
 
-# Plot command for one line per corner, from files named PREFIX_CORNER.dat
+# Build the plot command of one line per corner, from files named PREFIX_CORNER.dat
 proc plots::corner_lines {data prefix using {extra {}}} {
     set items {}
     foreach corner $::plots::corners {
@@ -202,7 +204,7 @@ proc plots::corner_lines {data prefix using {extra {}}} {
     return [join $items ", "]
 }
 
-# Linearity plots: AM-AM, AM-PM, power and PAE, harmonics
+# Draw AM-AM, AM-PM, power and PAE, and the harmonics
 proc plots::linearity {run data doc} {
     variable corners
     variable orders
@@ -216,7 +218,7 @@ proc plots::linearity {run data doc} {
         set table [measure::read_table [file join $folder linearity.txt]]
         set windows [run::windows [file join $folder windows.txt]]
 
-        # Amplitude and phase as printed
+        # Take amplitude and phase as printed
         set envelopes [lmap row $levels {lindex $row 0}]
         set outputs [lmap row $levels {lindex $row 3}]
         set phases [relative_phases [lmap row $levels {lindex $row 4}]]
@@ -227,7 +229,7 @@ proc plots::linearity {run data doc} {
         }
         write_rows [file join $data linearity_$corner.dat] $rows
 
-        # Power and PAE at each level, checked against the printed full-envelope figures
+        # Read power and PAE at each level, and check them against the printed figures
         set rows {}
         foreach step {0 1 2 3 4 5} envelope $envelopes output $outputs {
             set start [run::window $windows $step]
@@ -240,7 +242,7 @@ proc plots::linearity {run data doc} {
         agree "PAE at $corner" $pae [figure $figures pae_pct] 0.01
         write_rows [file join $data power_$corner.dat] $rows
 
-        # Harmonics at full envelope
+        # Read the harmonics at full envelope
         set levels_dbc [harmonics $table v(rfout) [run::window $windows 5] $orders]
         agree "second harmonic at $corner" [lindex $levels_dbc 0] [figure $figures h2_dbc] 0.01
         agree "third harmonic at $corner" [lindex $levels_dbc 1] [figure $figures h3_dbc] 0.01
@@ -305,7 +307,7 @@ proc plots::linearity {run data doc} {
         "plot [join $items {, }]"] "\n"] [file join $doc harmonics.png]
 }
 
-# Envelope loop gain and phase at both levels
+# Draw the envelope loop gain and phase at both levels
 proc plots::envloop {run data doc} {
     variable corners
     variable levels
@@ -345,7 +347,7 @@ proc plots::envloop {run data doc} {
         {unset multiplot}] "\n"] [file join $doc envloop.png]
 }
 
-# Start-up waveform at typical, supply order 0
+# Draw the start-up at typical, supply order 0
 proc plots::startup {run data doc} {
     variable terminal
     set folder [folder $run startup tt_order_0]
