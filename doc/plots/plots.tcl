@@ -388,7 +388,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv run data doc
     file mkdir $data
     puts "plots: drawing from $run"
-    plots::linearity $run $data $doc
-    plots::envloop $run $data $doc
-    plots::startup $run $data $doc
+    if {[catch {
+        plots::linearity $run $data $doc
+        plots::envloop $run $data $doc
+        plots::startup $run $data $doc
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
 }
