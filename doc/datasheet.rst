@@ -19,14 +19,14 @@ Block diagram
     RFIN ─┬─[cf_driver]─[interstage transformer]─┬─ GSW ── switch gate
           │     VDRV   centre tap: 130 ohm to bias └─ GSWB ─ CN and dummy gate (antiphase)
           └─[cardet]─► CARRIER                              ▼
-    ENV ─[clamp 0.89 V]─►[erramp]─►[passdev]─ VDDE ─┬─[feed coil]─┬─[ce_core, drawn: M1 nfet_01v8 switch,
+    ENV ─[clamp]────────►[erramp]─►[passdev]─ VDDE ─┬─[feed coil]─┬─[ce_core, drawn: M1 nfet_01v8 switch,
                            ▲ VDD33     │ VPA33  │    │             │  CN to the switch node, 3.5 mm
                            └ RF low-pass, divider   f0 trap        │  g5v0d10v5 cascode in deep n-well,
                                       dummy load (50 ns ramp)     │  replicas, 25 pF gate bypass]
                                   cascode gate VG = VDDE + Vth     DRAIN ─[outnet: series C]─ RFOUT 50 ohm
     IBIAS ─►[bias]─► erramp, control circuit, driver, cardet
     EN TEST SEL CLK RST_N ─►[lograil: receivers]─►[ctrl: pa_ctrl on VLOG]─► EN_DRV, DRIVE
-    VDD18 ─►[lograil]─► VLOG 1.53 to 1.81 V       └─►[lvlshift, VDD18 detector]─► EN_MOD, EN_CTRL, DUMMY
+    VDD18 ─►[lograil]─► VLOG                      └─►[lvlshift, VDD18 detector]─► EN_MOD, EN_CTRL, DUMMY
     VDDE, VG ─►[testbus]─► ATB
 
 The output network is the 1.6 nH feed coil and a series MIM capacitor into 50 ohm. An f0 trap
@@ -714,8 +714,8 @@ drives the pass gate to VPA33 and its output stage saturates, and it leaves satu
 ENV rises again, so the output lags the envelope, as the design notes record under "The supply
 leaves zero envelope slowly". No testbench of the sign-off run measures this recovery, so this
 datasheet gives no figure for it. Between bursts you should therefore hold ENV at 10% of full scale
-or more rather than at zero. Note that VDDE also falls slowly once ENV is
-taken to zero, and the func testbench reads the feedthrough about 140 ns after that step.
+or more rather than at zero. Note that VDDE also falls slowly once ENV is taken to zero, and the
+func testbench reads the feedthrough about 140 ns after that step.
 
 What is not met
 ---------------
@@ -806,8 +806,9 @@ Drawn core
 
 The core (ce_core) holds the switch, the cascode and its replicas, the control circuit, the
 neutralising capacitor and the 25 pF gate bypass. It is drawn in Magic from the kit's device
-generators, passes DRC and LVS, and is simulated from its extraction in every whole-circuit
-figure of this datasheet. The coils, the transformer, the output network and the driver tanks stay
+generators, and the build matches its extraction against the schematic before any testbench uses
+it. Its DRC and LVS are signed off by its own configuration, as the README describes. The
+extraction is simulated in every whole-circuit figure of this datasheet. The coils, the transformer, the output network and the driver tanks stay
 outside it.
 
 .. figure:: ce_core_layout.png
