@@ -86,3 +86,12 @@ $(MODEL_TT): all
 
 evm: $(EVM_PARAMS)
 	tclsh bench/evm.tcl $(BUILD)/evm $(EVM_PARAMS) doc/model_evm.txt
+
+# Datasheet plots from the folder of a whole sign-off run, kept in doc/
+RUN ?= $(BUILD)/signoff/arbrix
+
+.PHONY: plots
+
+plots:
+	@command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox
+	tclsh doc/plots/plots.tcl $(RUN) $(BUILD)/plots doc
