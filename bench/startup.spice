@@ -71,7 +71,7 @@ alter @vclk[pulse] = clock
 tran 1n $&t_stop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xpa.vg) v(xpa.vdde) v(xpa.vlog)
+wrdata startup.txt v(xpa.vg) v(xpa.vdde) v(xpa.vlog) v(xpa.en_bias) v(xpa.en_mod) v(xpa.en_ctrl) v(xpa.en_drv) v(xpa.dummy)
 echo "enable $&t_en" > windows.txt
 echo "idle 3.05e-6" >> windows.txt
 echo "clocked $&clock_start" >> windows.txt

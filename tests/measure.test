@@ -34,6 +34,10 @@ test table-good {a wrdata table reads by column name} -body {
     list [measure::column $table time] [measure::column $table V(OUT)] [lindex [measure::column $table i(vsup)] 2]
 } -result {{0.000000000000e+00 1.000000000000e-09 2.000000000000e-09} {1.000000000000e+00 1.500000000000e+00 2.000000000000e+00} -3.000000000000e-03}
 
+test table-nan {a table that holds nan fails, though Tcl reads nan as a double} -body {
+    measure::read_table [file join $cases table_nan.txt]
+} -returnCodes error -match glob -result {*holds 'nan', not a number}
+
 test table-missing {a missing table fails} -body {
     measure::read_table [file join $cases no_such_table.txt]
 } -returnCodes error -match glob -result {measure: no table *}

@@ -219,3 +219,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 2400 0 0 {name=CFF W=20 L=20 MF=1 model=c
 C {lab_pin.sym} 1740 2370 0 1 {name=l241 sig_type=std_logic lab=VLIM}
 C {lab_pin.sym} 1740 2430 0 1 {name=l242 sig_type=std_logic lab=X}
 T {turns the shunt on within the VLIM step, ahead of the slow sense path} 1680 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 540 0 0 {name=MPVS L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 510 0 1 {name=l300 sig_type=std_logic lab=VDD33}
+C {lab_pin.sym} 2380 540 0 0 {name=l301 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2420 570 0 1 {name=l302 sig_type=std_logic lab=VPV}
+C {lab_pin.sym} 2420 540 0 1 {name=l303 sig_type=std_logic lab=VDD33}
+T {switches the low-envelope boost off with the control circuit} 2360 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2760 540 0 0 {name=MPV L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2780 510 0 1 {name=l304 sig_type=std_logic lab=VPV}
+C {lab_pin.sym} 2740 540 0 0 {name=l305 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2780 570 0 1 {name=l306 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2780 540 0 1 {name=l307 sig_type=std_logic lab=VDD33}
+T {low-envelope boost, a diode from VDD33 that adds replica current at low envelope and turns off as the gate nears VDD33 less a threshold, so the switch node at full envelope hardly moves} 2720 590 0 0 0.2 0.2 {}

@@ -34,7 +34,7 @@ proc measure::read_table {path {scale time}} {
             error "measure: $path line $row has [llength $line] fields, not $width"
         }
         foreach name $names value $line {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [string is alpha [string trimleft $value +-]]} {
                 error "measure: $path line $row holds '$value', not a number"
             }
             lappend column($name) $value
