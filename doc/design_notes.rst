@@ -27,6 +27,25 @@ The clock input buffer rang over its rating
    logic input loads (10 fF, 20 fF on the clock), as the drawn block will have, and the buffer no
    longer sets the worst figure at tt.
 
+A reset held from time zero left the RTL unknown
+   In the reset test, RST_N held low from time zero never cleared pa_ctrl in RTL, because its flops
+   clear on the falling edge of EN and RST_N together and a level held from the start gives no
+   edge. Eight registered outputs stayed unknown until the first clock. The kit's reset flop is
+   level-sensitive, so the gate-level run showed no unknown. The reset test now drives its pins
+   from 1 ns, and a case without any reset is kept to show that the test sees unknowns (270 at the
+   gate level against 8 in RTL).
+
+The flow left two synchronisers untimed
+   With only a maximum delay on the asynchronous inputs and no input delay, OpenSTA left the data
+   pins of the first TEST and SEL synchroniser stages unconstrained. The inputs now get an input
+   delay of 0 against CLK, then a maximum delay and no hold check, and the flow's timing script
+   refuses to print slacks unless OpenSTA's constraint check is clean.
+
+The flow's port buffers ate the carrier path's margin
+   With the flow's own port buffers, the carrier-to-dummy path took 1.73 ns of its 2 ns bound at
+   the slow library and the slow slack was 0.019 ns. Every pin of pa_ctrl already meets a receiver
+   or a kit buffer beside the block, so the flow adds no port buffers, and the slack is 0.665 ns.
+
 Bias
 ----
 
@@ -357,6 +376,36 @@ The switch node crossed its rating once the blocks were joined
    lowers the cascode's overdrive: linearity reads 99.1% at ff_cold (99.5% with 260 um) and, at
    ss_hot, 12.64 dBm, 2.35 degrees of AM-PM and 0.75 dB of AM-AM.
 
+Real-number model
+-----------------
+
+The RF block run fed VDDE from a stiff source
+   The first block run of the RF path fed VDDE through 0.2 ohm from an ideal source, which shorted
+   the carrier that the feed coil returns into the supply. The model's AM-PM then disagreed with
+   the whole circuit by 1.08 degrees at ss_hot and 0.93 at ss_cold (model_check). The pass device
+   is a current source at the carrier, so the block run now feeds VDDE through 10 nH damped by
+   20 ohm, and the model's AM-PM at ss_hot lies within 0.28 degrees of the whole circuit at every
+   check level.
+
+The cascode gate charges slowly from the control circuit
+   The first RF block run started the carrier 1 ns after the enables, and the cascode gate, whose
+   25 pF bypass charges from 200 uA, had not reached VDDE plus a threshold, so the stage stayed off
+   up to VDDE 0.4 V. The carrier now waits 200 ns.
+
+The first envelope loop of the model drifted
+   The first model integrated the loop by a semi-implicit Euler step of 0.1 ns, and against an exact
+   discretisation VDDE differed by up to 7 mV. The model now integrates by fourth-order
+   Runge-Kutta at the same step.
+
+The low-envelope boost shifted VDDE under the envloop tones
+   With the boost MPV feeding the cascode gate, its current reached VDDE through the replica MR1.
+   Its square law in VDD33 - VG rectified the envloop tones, and at ss_cold 10% VDDE averaged
+   0.1680 V against 0.1600 V, so envloop refused the window (whole sign-off run of commit 07dc1d0).
+   A quarter copy of the boost (MPV2) now drives a sink mirror (MNBS, MNS) that returns the same
+   current from VDDE, so the modulator sees none of it: 0.1677 V there, with 83.3 degrees of
+   margin and 34.9 MHz (envloop at ss_cold, 10%), while the model's AM-AM reads 0.97 dB at ss_cold
+   and 0.97 dB at ss_hot and stress_operation 99.67% at ff_cold (model and linearity runs).
+
 Measurement code and testbenches
 --------------------------------
 
@@ -464,6 +513,24 @@ function_range (18 to 22 dB)
       to 24.6 dB. The output per volt of VDDE is 0.57 at 10% against 0.95 at full at tt, an offset
       of about 65 mV of VDDE that the load does not move.
 
+model_am_am (at most 1 dB at 1% steps), now met
+   With the cascode gate one replica threshold above VDDE, the output per volt of VDDE at ss_hot
+   falls from 0.86 at 70% to 0.42 at 10%, and the model's 91 levels read 1.31 dB at ss_hot and
+   1.14 dB at ss_cold against the straight line (model, with the block run fed as in the note "The
+   RF block run fed VDDE from a stiff source"). The six levels of linearity read 0.76 dB.
+   1. The replica current doubled to 400 uA (MP1 160 um): 0.79 dB at ss_hot and met everywhere, but
+      stress_operation at ff_cold read 100.67%, because the cascode gate at full envelope rose too.
+   2. The replica current at 300 uA (MP1 120 um): 0.98 dB at ss_hot, with the cascode gate at full
+      envelope 26 mV higher. Not run at ff_cold.
+   3. A switched PMOS from VDD33 into the cascode gate with its gate on VDDE, so its current falls
+      as VDDE rises (6 and 12 um, L 2 um): 0.96 and 0.82 dB at ss_hot, but stress_operation at
+      ff_cold 100.35% with 12 um, because VDD33 is 3.63 V there and the PMOS still conducts at full
+      envelope.
+   4. The same PMOS as a diode on the cascode gate, so it turns off as the gate nears VDD33 less a
+      threshold: 12 um gave 1.04 dB at ss_hot and 99.50% at ff_cold, and 24 um (MPV, kept) gives
+      0.94 dB at ss_hot, 0.95 dB at ss_cold and 99.67% at ff_cold (model and linearity runs of
+      the block changes, before the whole sign-off run of the results).
+
 envelope_bandwidth at ss_hot 10% (at least 20 MHz)
    Read with every tone fitted together, the loop at 10% crosses at 15.5 MHz at ss_hot and the
    bandwidth is 17.9 MHz, while the margin at ff_cold 100% is only 52.5 degrees at 40 MHz. The
@@ -520,7 +587,13 @@ vlog at the crossing ff_hot_low (1.50 to 1.85 V)
    1. Diodes at twice the density: 1.518 V at ff_hot_low, but 1.864 V at ff_cold.
    2. The stack's current from a PMOS diode and a resistor, so it follows VDD33 less: 1.466 V at
       ff_hot_low and 1.819 V at ff_cold, because the temperature span grew.
-   lograil is unchanged. A reference with a lower temperature coefficient is the next step.
+   3. RREF halved to 30 squares, so the stack runs at twice the current: 1.512 V at ff_hot_low,
+      but 1.857 V at ff_cold. Narrower diodes with it moved both ends together (1.526 V and
+      1.923 V at ss, -40 C, 1.98 V and 3.63 V). The stack's current follows the headroom
+      VDD33 - VGATE, which is 0.25 V at 2.97 V and 0.9 V at 3.63 V, and that sets most of the
+      spread.
+   lograil is unchanged. A reference with a lower temperature coefficient, fed from a current that
+   does not follow VDD33, is the next step.
 
 vdde_step (at most 0.3 V)
    1. The load handover and the test entry on one clock: 0.373 V at ff_cold and 0.463 V at ss_cold,

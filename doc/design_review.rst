@@ -31,7 +31,8 @@ First review
      - serious
      - A dummy load near the class-E DC resistance is switched onto VDDE whenever the drive is gated,
        and the replica current is returned to VSS by a matched sink.
-     - test_mode_phase_margin (envloop, test = 1), test_bus and test_bus_mismatch (testbus)
+     - test_mode_phase_margin (envloop, test = 1), test_bus and test_bus_mismatch (testbus);
+       logic_bench (ctrl_bench watches that VDDE is never left without the dummy or the drive)
    * - R3
      - TEST rising at full envelope removes about 37 mA within a few cycles, VDDE rises toward VPA33
        and M1 is overstressed. A full-scale envelope step overshoots, and ENV above full scale
@@ -41,7 +42,9 @@ First review
        lower of VDDE and 1.7 V plus one threshold, the modulator reference is clamped at 0.82 V and
        VDDE has an active sink.
      - stress_modes (modes: steps 10% to 100% and back, ENV at 1.0 V and 1.8 V, TEST and EN toggled
-       with the carrier on)
+       with the carrier on); logic_bench (ctrl_bench: the dummy on no later than the drive is gated
+       at test entry and off no earlier than it returns at exit), and the planted logic fault,
+       which releases the dummy a clock early at test exit
    * - R4
      - VDD33 up with VDD18 absent leaves the shifters and the error amplifier undefined, the pass device
        turns on and M1 is overstressed. With VPA33 before VDD33 a well diode clamps the pass gate low.
@@ -80,7 +83,8 @@ First review
        amplifier biased.
      - minor
      - EN low and RST_N low clear every enable asynchronously, and only rising edges are synchronised.
-     - logic_bench case with the clock stopped (pending, the logic bench is not built)
+     - logic_bench (ctrl_bench cases "EN low" and "RST_N low", each with the clock stopped: every
+       enable clears in the same time step and VDDE falls)
    * - R10
      - The auxiliary budget left out a fast divider and the power to track 60 MHz on a 30 pF gate
        bypass.
@@ -158,6 +162,16 @@ shows it, and the ones that held are listed here.
      - Each body has its own deep n-well, and the replica wells stand between the two halves of
        the cascode in the column, so a gradient along it moves the thresholds alike.
      - LVS of ce_core (signoff/ce_core.toml); the layout picture in the README
+   * - S7
+     - The whole-circuit testbenches run pa_ctrl through d_cosim with 200 ps of delay and 110 ps
+       of bridges, but the routed carrier-to-dummy path takes 1.03 ns at the slow library
+       (ss_n40C_1v40), 0.59 ns at ss_n40C_1v60 and 0.18 ns at the fast one, so carrier_loss at
+       ss_cold (8.85 ns against 10 ns) holds less margin than it shows.
+     - minor
+     - The flow bounds the carrier paths to the drive and the dummy at 2 ns and meets the bound
+       at the slow library. The testbenches keep the 200 ps delay. At the VLOG of ss_cold the routed
+       path adds about 0.3 to 0.7 ns, which leaves 0.4 to 0.9 ns of the 10 ns.
+     - logic_slack_slow (ctrl_flow); carrier_loss (modes)
 
 Review of the first build
 -------------------------
@@ -259,7 +273,8 @@ is named in ``signoff/pending``.
      - Nothing reported the harmonics.
      - minor
      - linearity prints h2_dbc and h3_dbc at full envelope.
-     - linearity
+     - linearity; the harmonics plot of the datasheet, whose script checks its H2 and H3 against
+       the printed figures
 
 Review of the changed plan
 --------------------------
@@ -329,5 +344,6 @@ Review of the changed plan
      - The plan's run times added to about 245 CPU minutes.
      - minor
      - The core is simulated with its fingers joined, linearity holds its six levels in about
-       5 minutes, and the circuit fault aims at func.
+       5 minutes, one circuit fault aims at func and the other at model, and model_check runs the
+       whole circuit at four levels beside its block runs.
      - the CI time printed by ``.ci/run``

@@ -231,3 +231,21 @@ C {lab_pin.sym} 2740 540 0 0 {name=l305 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2780 570 0 1 {name=l306 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2780 540 0 1 {name=l307 sig_type=std_logic lab=VDD33}
 T {low-envelope boost, a diode from VDD33 that adds replica current at low envelope and turns off as the gate nears VDD33 less a threshold, so the switch node at full envelope hardly moves} 2720 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3120 540 0 0 {name=MPV2 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3140 510 0 1 {name=l308 sig_type=std_logic lab=VPV}
+C {lab_pin.sym} 3100 540 0 0 {name=l309 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 3140 570 0 1 {name=l310 sig_type=std_logic lab=VBS}
+C {lab_pin.sym} 3140 540 0 1 {name=l311 sig_type=std_logic lab=VDD33}
+T {quarter copy of the boost current} 3080 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 760 0 0 {name=MNBS L=1 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 730 0 1 {name=l312 sig_type=std_logic lab=VBS}
+C {lab_pin.sym} 2380 760 0 0 {name=l313 sig_type=std_logic lab=VBS}
+C {lab_pin.sym} 2420 790 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 760 0 1 {name=l315 sig_type=std_logic lab=VSS}
+T {sink reference, at the density of MN1} 2360 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2760 760 0 0 {name=MNS L=1 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2780 730 0 1 {name=l316 sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2740 760 0 0 {name=l317 sig_type=std_logic lab=VBS}
+C {lab_pin.sym} 2780 790 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 760 0 1 {name=l319 sig_type=std_logic lab=VSS}
+T {returns the boost current from VDDE, so the modulator sees none of it} 2720 810 0 0 0.2 0.2 {}

@@ -82,11 +82,25 @@ testbench is named in the last column.
 | Dummy load back after the carrier stops | at most 10 ns | 8.85 ns (ss_cold) | met | modes |
 | Drive released after the carrier returns | at most 20 ns | 7.03 ns (ss_cold) | met | modes |
 | VDDE against 2 x ENV while the carrier runs | within 0.3 V | 0.404 V (ff_cold), 0.340 at best | missed | modes |
+| Model AM-PM, 1% steps from 10% to 100% | at most 5 deg | 3.22 deg (ss_cold) | met | model (commit 07dc1d0) |
+| Model AM-AM, 1% steps | at most 1 dB | 0.95 dB (ss_cold) | met | model (commit 07dc1d0) |
+| Model AM-PM against the transistors | within 1 deg | 0.32 deg (tt) | met | model_check (commit 07dc1d0) |
+| Logic testbench failures | 0 | 0 | met | ctrl_bench |
+| Unknown outputs after reset, RTL and sky130_fd_sc_hd netlist | 0 | 0 | met | ctrl_reset |
+| Worst slack, ss_n40C_1v40, 5% derate | at least 0 ns | 0.665 ns | met | ctrl_flow |
+| Worst slack, ff_n40C_1v95, 5% derate | at least 0 ns | 0.178 ns | met | ctrl_flow |
+| Routing violations | 0 | 0 | met | ctrl_flow |
 | Core output, extracted core alone | at least 12 dBm | 12.57 dBm (ss_hot) | met | core (ce_core) |
 
 The drawn core passes DRC and LVS, and its planted fault (the deep n-well left out) is caught by
-LVS. The real-number model, the logic bench and the flow of pa_ctrl are not built yet, so their rows
-are not measured. The planted circuit fault (the replica's source on VSS) is caught by function_tt.
+LVS. The model and logic rows above come from the whole clean-clone run of commit 07dc1d0, which
+ended SIGNOFF FAIL in 34 min 06 s on one item only: envloop refused its window at ss_cold 10%, a
+fault that the sink of the low-envelope boost now fixes (the design note "The low-envelope boost
+shifted VDDE under the envloop tones"). In that run the boost lowered AM-PM to 2.98 deg at worst,
+AM-AM to 0.65 dB and function_range to 23.3 to 25.1 dB; the other figures of the table are from
+the earlier run named above, and the datasheet's from run S of commit ada6884. All three planted
+circuit and layout faults and the logic fault (TEST_EXIT without the drive, caught by
+logic_bench) were caught there. The planted circuit fault (the replica's source on VSS) is caught by function_tt.
 The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
 attempts behind them are in `doc/design_notes.rst`. The shortest bench of each block was also run
 once at the crossings of the specification's ranges (`make crossings`). Its record,
@@ -117,6 +131,40 @@ configuration simulates the same extraction in place of the schematic. The extra
 with its parallel fingers joined (`layout/merge_fingers.tcl`), which signoff matches against the
 schematic first.
 
+## The real-number model
+
+`model/arbrix_pa.sv` models the whole amplifier in the baseband-equivalent form that a radio
+simulation uses: the carrier at RFIN and RFOUT as amplitude and phase, VDDE following 2 x ENV
+through a second-order envelope loop, the output amplitude and phase as functions of VDDE, the
+cascode gate against VDDE, the test bus, the supplies and the carrier detector, around the real
+sequencer `rtl/pa_ctrl.sv`. `model/README.md` gives its ports and its parameter file.
+
+Its parameters are never committed. The `model` testbench makes them at each corner from two block
+runs on the same corner's netlists: the RF path (driver, drawn core, output network, carrier
+detector, bias and bus) with VDDE forced through 14 levels from 0 to 1.68 V behind the
+modulator's impedance at the carrier (`bench/model_rf.spice`), and the envelope loop with the dummy
+load at 40% of full scale by AC analysis (`bench/model_loop.spice`), whose -90 degree point gives
+the natural frequency and whose gain there the damping. It then runs the model in Icarus from 10%
+to 100% in 1% steps. `model_check` runs the same block runs and the model beside the whole circuit
+at 10, 25, 63 and 100%, and compares the two AM-PM curves, each referred to its own phase at full
+envelope.
+
+## The sequencer and its flow
+
+pa_ctrl synchronises the pins, brings up bias, modulator, control circuit and drive in turn, holds
+the dummy load on VDDE whenever the stage has no drive, gates the drive and switches the test bus
+in test mode, and clears every enable at once, without the clock, when EN or RST_N falls. In the
+whole circuit it runs through d_cosim on VLOG, with kit buffers on the analog side.
+
+`ctrl_bench` runs pa_ctrl inside the model through every sequence (power-up, carrier start and
+loss, test entry and exit with both SEL values, EN and RST_N low with the clock stopped, ENV above
+full scale, VDD18 or IBIAS missing) and checks what the analog side does, with a watch that VDDE is
+never left without the dummy or the drive. `ctrl_reset` checks that no output is unknown after
+reset, in RTL and on the netlist that Yosys maps onto sky130_fd_sc_hd. `ctrl_flow`
+(`flow/ctrl_flow.tcl`) places and routes pa_ctrl in the stock OpenROAD flow on sky130hd and times
+the routed block with a 5% derate at ss_n40C_1v40 and ff_n40C_1v95, which bracket the VLOG range
+of 1.50 to 1.85 V over -40 to 85 C. The block holds 70 cells (20 flops) in 866 um2.
+
 ## Using it
 
 Two commands set up a fresh machine and run Arbrix:
@@ -136,12 +184,18 @@ Longer runs stay outside CI, and each keeps its record in `doc/`:
 | `make envloop_agreement` | `doc/envloop_agreement.txt`, the test-mode loop gain by AC analysis and by the transient method, side by side |
 | `make crossings` | `doc/crossings.rst`, the shortest bench of each block at the crossings of the specification's ranges |
 | `make picture` | `doc/ce_core_layout.png` |
+| `make model_curves` | `doc/model_curves.txt`, the model's AM-AM and AM-PM at 1% envelope steps at the four corners |
+| `make evm` | `doc/model_evm.txt`, the error vector of a 20 MHz OFDM-like signal through the model at tt |
+| `make plots RUN=FOLDER` | the datasheet's plots in `doc/`, from the folder of a whole `signoff run` |
+| `make flow` | pa_ctrl placed and routed by the stock OpenROAD flow, outside signoff |
 
 ### Tools
 
 The project needs the machine's EDA tools, which no package registry serves: ngspice 45 with XSPICE
-and d_cosim, Icarus Verilog with its ngspice `ivlng` bridge, xschem, Magic, KLayout (for the
-picture only), and the SKY130 kit under `PDK_ROOT` (`sky130A`). Sign-off is done by `signoff`, the
+and d_cosim, Icarus Verilog with its ngspice `ivlng` bridge, xschem, Magic, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, KLayout (for the picture only), and the SKY130 kit under
+`PDK_ROOT` (`sky130A` and `sky130_fd_sc_hd`). The plots use gnuplot from Debian, which
+`make plots` installs. Sign-off is done by `signoff`, the
 project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -172,8 +226,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `xschem/` | Leaf schematics: ce_core, cf_driver, cardet, erramp, passdev, bias, lograil, lvlshift, testbus |
 | `spice/` | Levels above: coil and transformer models, drvnet, outnet, envmod, ctrl, arbrix_pa |
 | `rtl/` | pa_ctrl sequencer in SystemVerilog |
+| `model/` | Real-number model of the whole amplifier and its guide (`model/README.md`) |
+| `flow/` | OpenROAD flow script of pa_ctrl, its configuration, constraints and timing script |
 | `layout/` | Magic script of the drawn core, the finger merge of its extraction, its picture |
 | `bench/` | ngspice testbenches, their Tcl post-processing, the measurement library and the crossing runs |
 | `signoff/` | Sign-off configurations, the copies of the locked limits, the pending list |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review table, design notes, run records and the layout picture |
+| `doc/` | Datasheet and its plots (script in `doc/plots/`), design review table, design notes, run records and the layout picture |
