@@ -5,6 +5,11 @@ namespace eval measure {
     variable pi [expr {acos(-1.0)}]
 }
 
+# A finite number, which Tcl's double check alone would not refuse as nan or inf
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && ![string is alpha [string trimleft $value +-]]}
+}
+
 # Read a table written by ngspice wrdata with wr_singlescale and wr_vecnames
 proc measure::read_table {path {scale time}} {
     if {![file exists $path]} {
@@ -34,7 +39,7 @@ proc measure::read_table {path {scale time}} {
             error "measure: $path line $row has [llength $line] fields, not $width"
         }
         foreach name $names value $line {
-            if {![string is double -strict $value] || [string is alpha [string trimleft $value +-]]} {
+            if {![finite $value]} {
                 error "measure: $path line $row holds '$value', not a number"
             }
             lappend column($name) $value

@@ -86,6 +86,16 @@ proc model::simulate {deck folder} {
     finish [start $deck $folder]
 }
 
+# RFOUT amplitude and its phase against RFIN over one window, refusing a window without carrier
+proc model::output_carrier {table start where} {
+    lassign [run::carrier $table v(rfout) $start] amplitude out_phase
+    lassign [run::carrier $table v(rfin) $start] in_amplitude in_phase
+    if {$amplitude <= 0.0 || $in_amplitude <= 0.0} {
+        error "model: no carrier in $where"
+    }
+    return [list $amplitude [measure::wrap [expr {$out_phase - $in_phase}]]]
+}
+
 # Amplitude and phase of RFOUT against RFIN, VDDE, cascode gate and stage current at each level
 proc model::rf_rows {folder} {
     set table [measure::read_table [file join $folder model_rf.txt]]
@@ -93,15 +103,10 @@ proc model::rf_rows {folder} {
     set rows {}
     foreach level [lsort -integer [dict keys $windows]] {
         set start [dict get $windows $level]
-        lassign [run::carrier $table v(rfout) $start] amplitude out_phase
-        lassign [run::carrier $table v(rfin) $start] in_amplitude in_phase
-        if {$in_amplitude <= 0.0} {
-            error "model: no carrier at RFIN in level $level"
-        }
-        set phase [measure::wrap [expr {$out_phase - $in_phase}]]
+        lassign [output_carrier $table $start "level $level"] amplitude phase
         set vdde [run::average $table v(vdde) $start]
         set vg [run::average $table v(vg) $start]
-        set current [expr {[run::average $table i(vvdde) $start]}]
+        set current [run::average $table i(vvdde) $start]
         lappend rows [list $vdde $amplitude $phase $vg $current]
     }
     return $rows
@@ -246,7 +251,7 @@ proc model::levels {lines} {
                 error "model: cannot read level line '$line'"
             }
             foreach value [lrange $line 1 end] {
-                if {![string is double -strict $value] || [string is alpha [string trimleft $value +-]]} {
+                if {![measure::finite $value]} {
                     error "model: '$value' in level line '$line' is not a number"
                 }
             }
@@ -289,14 +294,10 @@ proc model::circuit_rows {folder levels} {
     set rows {}
     foreach index [lsort -integer [dict keys $windows]] level $levels {
         set start [dict get $windows $index]
-        lassign [run::carrier $table v(rfout) $start] amplitude out_phase
-        lassign [run::carrier $table v(rfin) $start] in_amplitude in_phase
-        if {$amplitude <= 0.0 || $in_amplitude <= 0.0} {
-            error "model: no carrier in the circuit window at $level%"
-        }
+        lassign [output_carrier $table $start "the circuit window at $level%"] amplitude phase
         set env [run::average $table v(env) $start]
         set vdde [run::average $table v(xpa.vdde) $start]
-        lappend rows [list $level $env $vdde $amplitude [measure::wrap [expr {$out_phase - $in_phase}]]]
+        lappend rows [list $level $env $vdde $amplitude $phase]
     }
     return $rows
 }
