@@ -392,6 +392,17 @@ The cascode gate charges slowly from the control circuit
    25 pF bypass charges from 200 uA, had not reached VDDE plus a threshold, so the stage stayed off
    up to VDDE 0.4 V. The carrier now waits 200 ns.
 
+The block runs wrote their tables into the project's root
+   A command bench starts in the project's root, so the first block runs left model_rf.txt and
+   model_loop.txt there and a second corner would have read the first one's. ngspice now starts in
+   the run folder of each corner.
+
+A neutralising capacitor moved to GSW broke LVS, not the model
+   The first choice of a model-moving fault put C5 on GSW in place of GSWB. GSWB then had no device
+   in ce_core, the drawn core lost the port's label and the extraction stopped, which is a crash and
+   not a catch. The fault is now the replica drawn 30 um wide in place of 300 um, which builds and
+   moves the model's AM-PM from 2.3 to 8.6 degrees at tt.
+
 The first envelope loop of the model drifted
    The first model integrated the loop by a semi-implicit Euler step of 0.1 ns, and against an exact
    discretisation VDDE differed by up to 7 mV. The model now integrates by fourth-order
