@@ -93,5 +93,5 @@ RUN ?= $(BUILD)/signoff/arbrix
 .PHONY: plots
 
 plots:
-	@command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox
+	@command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	tclsh doc/plots/plots.tcl $(RUN) $(BUILD)/plots doc

@@ -635,6 +635,27 @@ vdde_ripple (at most 20 mV)
       at ss_hot, because the second and third harmonics on VDDE then move the output phase.
    The trap is unchanged: 35.1 mV at ss_cold, 31.7 at ss_hot, 15.5 at tt.
 
+bench_time (the architecture's time a run of func, envloop, modes and linearity)
+   With ngspice's default solver (Sparse), four runs at tt sharing the machine (``signoff sim
+   signoff/arbrix.toml BENCH --corner tt --samples 0 -j 1``, one bench each, started together)
+   took 5.4 minutes for func, 2.3 minutes a run for envloop, 10.0 for linearity and 8.6 for modes,
+   against 2, 2, 6 and 4. ngspice's own account of a func run (``rusage all``) gives 70% of its
+   time to loading the devices and 13% to factoring the matrix, over 73,600 accepted and 19,600
+   rejected time points, about 89 points a carrier cycle. The 600 ns before the carrier take 8 s
+   of it, so the time follows the carrier cycles that a testbench needs. Those are set by five
+   loop time constants a level in linearity, and by the fall of VDDE at zero envelope in func.
+   1. KLU in place of Sparse, as a spice option of both configurations: 4.3 minutes for func,
+      1.9 a run for envloop, 8.2 for linearity and 7.0 for modes in the same four runs, and
+      3.8 minutes for func alone on the machine. Every figure of the four agrees with Sparse to
+      the fourth digit. Kept.
+   2. Gear integration with KLU (func): 89,700 accepted and 26,600 rejected time points and 24%
+      more Newton iterations than the trapezoidal rule, so every run is longer.
+   3. abstol 1e-10 in place of 1e-12 with KLU (func): 3% fewer Newton iterations, with the output
+      power 1.3 mdB away. The device loads per iteration do not change, so the gain is lost in
+      the spread of the machine's load.
+   envloop is now within its time. func, linearity and modes stay over theirs, and
+   ``signoff/pending`` lists them.
+
 Agreement of the loop-gain methods (within 1 dB and 5 degrees), now met
    1. Every ENV tone at 10 mV: the 15 MHz probe tone reads 2.2 dB over the AC analysis.
    2. Every ENV tone at 4 mV: 15 MHz within 0.9 dB, but the 5 MHz closed-loop reading rose to 2.68
