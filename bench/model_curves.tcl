@@ -30,8 +30,8 @@ foreach corner $corners {
     set phases [measure::unwrap [lmap row $rows {lindex $row 4}]]
     set full [lindex $phases end]
     foreach row $rows phase $phases {
-        lassign $row level env vdde amplitude
-        puts $channel [format "%-8s %3d %.4f %.4f %.5f %7.2f %8.3f %7.3f" $corner $level $env $vdde \
+        lassign $row level envelope vdde amplitude
+        puts $channel [format "%-8s %3d %.4f %.4f %.5f %7.2f %8.3f %7.3f" $corner $level $envelope $vdde \
             $amplitude [measure::dbm $amplitude 50.0] $phase [expr {$phase - $full}]]
     }
     lassign [model::figures $rows] ampm amam

@@ -448,6 +448,11 @@ Parameter expressions split the stress netlist reader
    ``bench/lib/stress.tcl`` took as nodes. Quoted and braced expressions are now removed before the
    nodes are counted.
 
+The curve record used Tcl's environment array
+   ``make model_curves`` stopped at its first corner, because the record script read each row's
+   envelope into a variable named ``env`` at the top level, where Tcl keeps the environment
+   array. The column is now read as ``envelope``.
+
 Layout of the core
 ------------------
 
