@@ -296,7 +296,8 @@ proc evm::run {folder parameters record {count 5} {seed 20}} {
     set bandwidth [expr {$loop_fn_hz * sqrt($a + sqrt($a * $a + 1.0))}]
 
     set lines {}
-    lappend lines "OFDM error vector of the real-number model (make evm)"
+    set commit [string trim [exec git -C $::evm::root rev-parse --short HEAD]]
+    lappend lines "OFDM error vector of the real-number model (make evm on commit $commit)"
     lappend lines ""
     set shown $parameters
     if {[string first "$::evm::root/" $parameters] == 0} {
