@@ -176,7 +176,8 @@ carrier runs (see "Recovery from zero envelope").
 Electrical characteristics
 --------------------------
 
-The figures come from two sign-off runs of commit ada6884.
+The figures come from the two sign-off runs that ``.ci/run`` makes on a clean clone of commit
+9b89e1b with an empty HOME, which took 34 min 01 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +187,12 @@ The figures come from two sign-off runs of commit ada6884.
      - Command
      - View
    * - S
-     - ``signoff run signoff/arbrix.toml --only spec -j 3``
+     - ``signoff run signoff/arbrix.toml``
      - Whole circuit. ce_core is simulated as extracted from its layout (wiring capacitance, parallel
        fingers joined), and every other block as its transistor-level schematic with junction areas
        and estimated wire loads.
    * - C
-     - ``signoff run signoff/ce_core.toml --only spec -j 2``
+     - ``signoff run signoff/ce_core.toml``
      - ce_core alone, extracted, with its interstage drive, feed and output network, at tt, ss_hot
        and ff_cold
 
@@ -249,12 +250,12 @@ Output and efficiency
    * - Output power at full envelope, into 50 ohm
      - 12.64 (ss_hot)
      - 13.66
-     - 14.51 (ff_cold)
+     - 14.50 (ff_cold)
      - dBm
      - 12 min at ss_hot
      - S, linearity
    * - Output power at full envelope, ce_core alone
-     - 12.57 (ss_hot)
+     - 12.58 (ss_hot)
      - 13.59
      - 14.64 (ff_cold)
      - dBm
@@ -268,14 +269,14 @@ Output and efficiency
      -
      - S, linearity
    * - PAE at full envelope
-     - 27.15 (ss_hot)
+     - 27.16 (ss_hot)
      - 29.89
      - 31.70 (ss_cold)
      - %
      - 25 min, and 35 min at tt as a stretch (not met)
      - S, linearity
    * - Overall efficiency, all four supplies, full envelope
-     - 13.54 (ff_cold)
+     - 13.50 (ff_cold)
      - 15.11
      - 17.94 (ss_cold)
      - %
@@ -284,7 +285,7 @@ Output and efficiency
    * - Stage power from VDDE, full envelope
      - 60.7 (ss_hot)
      - 71.5
-     - 89.1 (ff_cold)
+     - 89.2 (ff_cold)
      - mW
      -
      - S, linearity
@@ -298,42 +299,42 @@ Output and efficiency
    * - Modulator loss, full envelope
      - 52.1 (ss_hot)
      - 75.9
-     - 112.8 (ff_cold)
+     - 113.0 (ff_cold)
      - mW
      -
      - S, linearity
    * - Driver, modulator quiescent, bias and control power
-     - 8.39 (ss_hot)
-     - 9.45
-     - 10.11 (ff_cold)
+     - 8.41 (ss_hot)
+     - 9.47
+     - 10.20 (ff_cold)
      - mW
      - 28 max at tt
      - S, linearity
    * - Output change from 100% to 10% envelope
-     - 23.74 (ss_cold)
-     - 25.53
-     - 26.07 (ss_hot)
+     - 23.31 (ss_cold)
+     - 24.57
+     - 25.19 (ss_hot)
      - dB
      - 18 to 22, not met
      - S, func
    * - Output at zero envelope, against full envelope
-     - -61.88 (ff_cold)
-     - -57.04
-     - -54.24 (ss_hot)
+     - -56.46 (ff_cold)
+     - -53.73
+     - -52.14 (ss_hot)
      - dB
      - -50 max
      - S, func
    * - Second harmonic at full envelope
-     - -15.10 (ss_hot)
+     - -15.11 (ss_hot)
      - -12.72
      - -9.92 (ff_cold)
      - dBc
      -
      - S, linearity
    * - Third harmonic at full envelope
-     - -29.65 (ss_hot)
-     - -26.83
-     - -24.12 (ff_cold)
+     - -29.66 (ss_hot)
+     - -26.84
+     - -24.08 (ff_cold)
      - dBc
      -
      - S, linearity
@@ -353,30 +354,30 @@ Linearity
      - Limit
      - Run
    * - AM-PM, 10% to 100% envelope, peak to peak
-     - 1.12 (ff_cold)
-     - 2.07
-     - 3.63 (ss_cold)
+     - 1.31 (ff_cold)
+     - 1.48
+     - 3.02 (ss_cold)
      - deg
      - 5 max, and 3 max as a stretch (not met at ss_cold)
      - S, linearity
    * - AM-AM, deviation from a straight-line fit
-     - 0.50 (tt)
-     - 0.50
-     - 0.76 (ss_cold)
+     - 0.29 (ff_cold)
+     - 0.40
+     - 0.65 (ss_hot)
      - dB
      - 1 max
      - S, linearity
    * - AM-PM under mismatch, 6 samples at tt
-     - 2.06
+     - 1.40
      -
-     - 2.24 (sample 5)
+     - 1.73 (sample 2)
      - deg
      - 5 max
      - S, linearity
    * - AM-AM under mismatch, 6 samples at tt
-     - 0.49
+     - 0.40
      -
-     - 0.56 (sample 1)
+     - 0.41 (sample 2)
      - dB
      - 1 max
      - S, linearity
@@ -396,86 +397,86 @@ Envelope path
      - Limit
      - Run
    * - Bandwidth from ENV to VDDE, 10% envelope
-     - 18.56 (ss_hot)
-     - 27.79
-     - 34.26 (ss_cold)
+     - 18.17 (ss_hot)
+     - 28.07
+     - 34.90 (ss_cold)
      - MHz
      - 20 min, not met at ss_hot
      - S, envloop
    * - Bandwidth from ENV to VDDE, full envelope
-     - 58.34 (ss_hot)
+     - 58.25 (ss_hot)
      - 85 or more
      - 85 or more
      - MHz
      - 20 min
      - S, envloop
    * - Loop crossing, 10% envelope
-     - 15.54 (ss_hot)
-     - 16.65
-     - 20.13 (ff_cold)
+     - 15.49 (ss_hot)
+     - 17.01
+     - 20.61 (ff_cold)
      - MHz
      -
      - S, envloop
    * - Loop crossing, full envelope
-     - 24.98 (ss_hot)
-     - 27.33
-     - 40.08 (ff_cold)
+     - 25.00 (ss_hot)
+     - 27.37
+     - 40.09 (ff_cold)
      - MHz
      -
      - S, envloop
    * - Loop phase margin, 10% envelope
-     - 74.89 (ff_cold)
-     - 87.24
-     - 87.99 (ss_hot)
+     - 74.51 (ff_cold)
+     - 86.51
+     - 86.96 (ss_hot)
      - deg
      - 50 min
      - S, envloop
    * - Loop phase margin, full envelope
-     - 52.61 (ff_cold)
-     - 62.95
-     - 63.58 (ss_cold)
+     - 52.36 (ff_cold)
+     - 62.90
+     - 63.10 (ss_cold)
      - deg
      - 50 min
      - S, envloop
    * - Loop phase margin in test mode, 10% envelope
-     - 67.91 (ff_cold)
-     - 70.85
-     - 73.78 (ss_hot)
+     - 67.64 (ff_cold)
+     - 70.65
+     - 73.63 (ss_hot)
      - deg
      - 50 min
      - S, envloop
    * - Loop phase margin in test mode, full envelope
-     - 61.75 (ff_cold)
-     - 64.33
-     - 65.48 (ss_hot)
+     - 61.73 (ff_cold)
+     - 64.26
+     - 65.42 (ss_hot)
      - deg
      - 50 min
      - S, envloop
    * - Carrier on VDDE at full envelope, fundamental, peak to peak
-     - 10.83 (ff_cold)
-     - 14.42
-     - 33.56 (ss_cold)
+     - 10.73 (ff_cold)
+     - 14.23
+     - 33.24 (ss_cold)
      - mV
      - 20 max, not met at ss_hot and ss_cold
      - S, linearity
    * - Carrier on the feedback node at full envelope, peak to peak
-     - 1.19 (ff_cold)
-     - 1.23
-     - 2.33 (ss_cold)
+     - 1.17 (ff_cold)
+     - 1.21
+     - 2.31 (ss_cold)
      - mV
      -
      - S, linearity
    * - ENV clamp level
      - 0.866 (ss_hot)
      - 0.883
-     - 0.896 (ff_cold)
+     - 0.897 (ff_cold)
      - V
      - 0.82 to 0.95
      - S, modes
    * - VDDE away from twice the clamped ENV while the carrier runs
-     - 0.340 (ss_cold)
-     - 0.370
-     - 0.404 (ff_cold)
+     - 0.341 (ss_cold)
+     - 0.371
+     - 0.403 (ff_cold)
      - V
      - 0.3 max, not met
      - S, modes
@@ -495,23 +496,23 @@ Device voltages, against the rating of each device
      - Limit
      - Run
    * - Worst device, carrier on, every level
-     - 90.5 (ss_hot)
-     - 94.4
-     - 99.1 (ff_cold)
+     - 90.6 (ss_hot)
+     - 94.7
+     - 99.7 (ff_cold)
      - %
      - 100 max
      - S, linearity
    * - Worst device, envelope steps, ENV over range, test mode and EN toggled
-     - 107.4 (ss_hot)
-     - 112.5
-     - 118.1 (ss_cold)
+     - 107.5 (ss_hot)
+     - 112.6
+     - 118.2 (ss_cold)
      - %
      - 100 max, not met
      - S, modes
    * - Worst device, power-up in three supply orders
-     - 83.0 (ss_hot, order 2)
-     - 89.5 (order 0)
-     - 95.3 (ff_cold, order 2)
+     - 83.2 (ss_hot, order 2)
+     - 89.3 (order 0)
+     - 95.4 (ff_cold, order 2)
      - %
      - 100 max
      - S, startup
@@ -531,9 +532,9 @@ Start-up and carrier detection
      - Limit
      - Run
    * - Settling of VDDE and VG after EN, within 1%
-     - 0.561 (ff_cold, order 2)
-     - 0.599 (order 0)
-     - 0.642 (ss_hot, order 0)
+     - 0.549 (ff_cold, order 2)
+     - 0.592 (order 0)
+     - 0.640 (ss_hot, order 0)
      - us
      - 2 max
      - S, startup
@@ -546,7 +547,7 @@ Start-up and carrier detection
      - S, startup
    * - Dummy load back on VDDE after the carrier stops
      - 4.62 (ff_cold)
-     - 5.92
+     - 5.91
      - 8.85 (ss_cold)
      - ns
      - 10 max
@@ -574,16 +575,16 @@ Test bus and gated drive
      - Limit
      - Run
    * - Test-bus reading error, forced 10%, 50% and 100%
-     - 0.317 (ss_hot)
-     - 0.335
-     - 0.341 (ss_cold)
+     - 0.105 (ss_hot)
+     - 0.123
+     - 0.340 (ss_cold)
      - %
      - 3 max
      - S, testbus
    * - Test-bus reading error under mismatch, 20 samples at tt
-     - 0.18
+     - 0.14
      -
-     - 1.97 (sample 5)
+     - 2.15 (sample 13)
      - %
      - 3 max
      - S, testbus
@@ -595,7 +596,7 @@ Test bus and gated drive
      - 0.3 max
      - S, modes
    * - Output carrier in test mode, 0 dBm at RFIN
-     - -75.9 (ff_cold)
+     - -75.8 (ff_cold)
      - -66.7
      - -58.6 (ss_hot)
      - dBm
@@ -644,8 +645,10 @@ power, PAE and harmonics, against the figures that the testbench printed.
 
 .. figure:: startup.png
 
-   Power-up at tt in supply order 0, with EN rising at 3.6 us. Run S, extracted core. The startup
-   testbench does not save the internal enables, so their order is given under "Power-up" instead.
+   Power-up at tt in supply order 0, with EN rising at 3.6 us. The enables are the sequencer's
+   outputs on VLOG (EN_BIAS, EN_DRV) and the level shifters' outputs on VDD33 (EN_MOD, EN_CTRL,
+   DUMMY). Before VLOG is up, EN_BIAS and EN_DRV float up to 0.45 V and EN_MOD and EN_CTRL up to
+   0.15 V, while VDDE stays under 31 mV. Run S, extracted core.
 
 Power-up
 --------
@@ -721,7 +724,7 @@ What is not met
 ---------------
 
 The rows below miss the specification's limit in run S. They stay open until they are met, and
-each has several recorded attempts in the design notes under "Rows still missed".
+each has three or more recorded attempts in the design notes under "Rows still missed".
 
 .. list-table::
    :header-rows: 1
@@ -734,40 +737,40 @@ each has several recorded attempts in the design notes under "Rows still missed"
      - Cause
    * - Output change from 100% to 10% envelope
      - 18 to 22 dB
-     - 26.07 dB (ss_hot)
-     - 23.74 dB (ss_cold)
+     - 25.19 dB (ss_hot)
+     - 23.31 dB (ss_cold)
      - The 10% output sits about 5 dB under the line through full envelope. A block testbench in
        the design notes reads 0.57 of output per volt of VDDE at 10% against 0.95 at full envelope
        (tt). More cascode overdrive at 10% raises AM-PM and the switch node.
    * - Envelope bandwidth at 10%
      - 20 MHz min
-     - 18.56 MHz (ss_hot)
-     - 34.26 MHz (ss_cold)
+     - 18.17 MHz (ss_hot)
+     - 34.90 MHz (ss_cold)
      - The loop crosses at 15.5 MHz at ss_hot. In the attempts of the design notes, a smaller
        Miller capacitor that meets the row leaves 48.5 degrees of margin at ff_cold and full
        envelope.
    * - Device voltage in mode changes
      - 100% max
-     - 118.1% (ss_cold)
-     - 107.4% (ss_hot)
+     - 118.2% (ss_cold)
+     - 107.5% (ss_hot)
      - After ENV steps above full scale, the ENV clamp acts late, so VDDE overshoots and the
        cascode gate follows.
    * - VDDE away from twice the clamped ENV
      - 0.3 V max
-     - 0.404 V (ff_cold)
-     - 0.340 V (ss_cold)
-     - The ENV clamp acts late. At every corner the worst excursion comes 13 to 17 ns after ENV
-       steps above full scale to 1.0 V, or at ss_hot 11 ns after the step to 1.8 V.
+     - 0.403 V (ff_cold)
+     - 0.341 V (ss_cold)
+     - The ENV clamp acts late. The worst excursion comes 15 to 19 ns after ENV steps above full
+       scale to 1.0 V, or at ss_hot 11 ns after the step to 1.8 V.
    * - Carrier on VDDE at full envelope
      - 20 mV max
-     - 33.56 mV (ss_cold)
-     - 10.83 mV (ff_cold)
+     - 33.24 mV (ss_cold)
+     - 10.73 mV (ff_cold)
      - The f0 trap detunes at the high-capacitance corners, and a larger trap lifts the switch node
        at ff_cold over its rating through the envelope loop.
    * - AM-PM, stretch
      - 3 deg max
-     - 3.63 deg (ss_cold)
-     - 1.12 deg (ff_cold)
+     - 3.02 deg (ss_cold)
+     - 1.31 deg (ff_cold)
      - Met at every corner but ss_cold. A stretch row gates nothing.
    * - PAE at tt, stretch
      - 35% min
@@ -779,7 +782,8 @@ The mode-change stress and the VDDE excursion are worst when ENV steps above ful
 outside the operating range. You should keep ENV within 0.8 V.
 
 The crossing runs of commit 399203d (``make crossings``, the same view as run S) add the following
-misses at corners between those of run S. Their record is "Crossing runs".
+misses at corners between those of run S. Their record is "Crossing runs". They ran before the
+low-envelope boost of the control circuit, which run S includes.
 
 .. list-table::
    :header-rows: 1
@@ -798,9 +802,6 @@ misses at corners between those of run S. Their record is "Crossing runs".
      - every crossing
      - 26.18 dB at ff_hot_low, for example
 
-The rows of the real-number model and of the control logic are not measured yet (see "Model and
-logic").
-
 Drawn core
 ----------
 
@@ -818,4 +819,114 @@ outside it.
 Model and logic
 ---------------
 
-The real-number model and the rows of the control logic are described in the README.
+The real-number model
+~~~~~~~~~~~~~~~~~~~~~
+
+``model/arbrix_pa.sv`` models Arbrix for your radio simulation in the baseband-equivalent form. It
+carries the carrier at RFIN and RFOUT as amplitude and phase, lets VDDE follow 2 x ENV through a
+second-order envelope loop, and takes the output amplitude and phase and the cascode gate from
+tables against VDDE. The sequencer inside it is the real pa_ctrl. ``model/README.md`` gives its
+ports and its parameter file.
+
+The parameters are made at each corner by the ``model`` testbench from two block runs on that
+corner's netlists. One run forces VDDE through 14 levels behind the modulator's impedance at the
+carrier and reads the RF path (driver, drawn core, output network, carrier detector, bias and bus).
+The other reads the envelope loop by AC analysis at 40% of full scale with the dummy load. The
+model then runs from 10% to 100% envelope in 1% steps. ``model_check`` runs the whole circuit at
+10, 25, 63 and 100% beside it and compares the two AM-PM curves, each referred to its own phase at
+full envelope.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 6 14 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Model AM-PM, 1% steps from 10% to 100%, peak to peak
+     - 1.20 (ff_cold)
+     - 1.50
+     - 3.28 (ss_cold)
+     - deg
+     - 5 max
+     - S, model
+   * - Model AM-AM, deviation from a straight-line fit
+     - 0.41 (ff_cold)
+     - 0.55
+     - 0.97 (ss_cold)
+     - dB
+     - 1 max
+     - S, model
+   * - Model AM-PM against the transistors, 10, 25, 63 and 100%
+     - 0.18 (ss_hot)
+     - 0.21
+     - 0.23 (ss_cold)
+     - deg
+     - 1 max
+     - S, model_check
+
+The AM-AM of the model lies 0.03 dB inside its limit at ss_hot and ss_cold. At the six levels of
+the linearity testbench the transistors read 0.65 dB at worst.
+
+Two longer records use the model outside the sign-off run. ``make model_curves`` writes the
+model's AM-AM and AM-PM at every 1% step and corner to ``doc/model_curves.txt`` (commit 3b83c50,
+the same figures as run S). ``make evm`` plays five symbols of a 20 MHz OFDM-like signal (52 QPSK
+carriers) through the model with the tt parameters and writes ``doc/model_evm.txt``. The error
+vector is 4.6% rms (-26.7 dB) with the phase delayed by the loop's 3.1 ns, and 8.1% (-21.9 dB)
+with the phase on time. The model's loop at 40% of full scale has a closed-loop bandwidth of
+66 MHz at tt, while the transistors' loop reaches 28 MHz at 10% (envloop), so the record leaves
+out the loop's slowing at low envelope.
+
+The model leaves out the load exchange on VDDE, the ENV clamp and the feedthrough in test mode.
+Take those from the whole-circuit figures above.
+
+The control logic
+~~~~~~~~~~~~~~~~~
+
+pa_ctrl is synthesised onto sky130_fd_sc_hd cells and runs on VLOG. ``flow/ctrl_flow.tcl`` places
+and routes it in the kit's stock OpenROAD flow (70 cells, 866 um2 of cells) and times the routed
+block with a 5% derate at the libraries that bracket VLOG over temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 12 10 22 8
+
+   * - Check
+     - Result
+     - Unit
+     - Limit
+     - Run
+   * - Testbench failures, pa_ctrl around the model, 154 checks
+     - 0
+     -
+     - 0
+     - S, ctrl_bench
+   * - Unknown outputs after reset, RTL and gate-level netlist, 342 checks
+     - 0
+     -
+     - 0
+     - S, ctrl_reset
+   * - Worst slack, ss_n40C_1v40
+     - 0.665
+     - ns
+     - 0 min
+     - S, ctrl_flow
+   * - Worst slack, ff_n40C_1v95
+     - 0.178
+     - ns
+     - 0 min
+     - S, ctrl_flow
+   * - Routing violations
+     - 0
+     -
+     - 0
+     - S, ctrl_flow
+
+The testbench walks power-up, carrier start and loss, test entry and exit with both SEL values, EN
+and RST_N low with the clock stopped, ENV above full scale, and VDD18 or IBIAS missing, and checks
+the enables, the dummy load, the drive and the bus in each. It runs on the model with a plain
+linear parameter file, because no process corner bears on the sequence.

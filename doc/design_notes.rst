@@ -658,8 +658,9 @@ bench_time (the architecture's time a run of func, envloop, modes and linearity)
    3. abstol 1e-10 in place of 1e-12 with KLU (func): 3% fewer Newton iterations, with the output
       power 1.3 mdB away. The device loads per iteration do not change, so the gain is lost in
       the spread of the machine's load.
-   envloop is now within its time. func, linearity and modes stay over theirs, and
-   ``signoff/pending`` lists them.
+   In the clean-clone run of 9b89e1b, with every core busy, func took up to 4.2 minutes, envloop
+   4.7 (ff_cold, full envelope), linearity 9.2 and modes 7.5. All four stay over the
+   architecture's times, and ``signoff/pending`` lists them.
 
 Agreement of the loop-gain methods (within 1 dB and 5 degrees), now met
    1. Every ENV tone at 10 mV: the 15 MHz probe tone reads 2.2 dB over the AC analysis.

@@ -343,7 +343,9 @@ Review of the changed plan
    * - R31
      - The plan's run times added to about 245 CPU minutes.
      - minor
-     - The core is simulated with its fingers joined, linearity holds its six levels in about
-       5 minutes, one circuit fault aims at func and the other at model, and model_check runs the
-       whole circuit at four levels beside its block runs.
-     - the CI time printed by ``.ci/run``
+     - The core is simulated with its fingers joined, one circuit fault aims at func and the
+       other at model, model_check runs the whole circuit at four levels beside its block runs, and
+       ngspice factors the circuit with KLU. A run of func, envloop, linearity or modes still takes
+       longer than the plan's time, so ``bench_time`` stands in ``signoff/pending``. The clean-clone
+       run of 9b89e1b took 34 min 01 s.
+     - the CI time printed by ``.ci/run``; ``bench_time`` in ``signoff/pending``

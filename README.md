@@ -8,7 +8,7 @@ output amplitude follows the envelope. A self-biased control circuit holds the c
 threshold above VDDE, which keeps the switch node near VDDE at every envelope level, and a
 neutralising capacitor fed from the transformer's antiphase end cancels the drive that leaks through
 the switch's gate-drain capacitance. With the drawn core, AM-PM from 10% to 100% envelope reads
-3.6 degrees at worst (ss_cold) and 1.1 at best in the clean-clone run of the results below,
+3.0 degrees at worst (ss_cold) and 1.3 at best in the clean-clone run of the results below,
 within the 5 degree row at every corner. The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
 Stage" (Tsou, Wuen and Wen), sections 2 to 4.
 
@@ -45,70 +45,65 @@ thick-oxide receivers.
 
 ## Results
 
-The figures below come from one whole `signoff run` of each configuration in `signoff/`, as `.ci/run`
-calls it on a clean clone with an empty HOME. That run took 30 min 21 s in all and ended SIGNOFF OPEN
-for arbrix and SIGNOFF PASS for ce_core. Every whole-circuit testbench simulates the drawn
-core as extracted (with its wiring capacitance) and every other block as a transistor-level
-schematic with junction areas and estimated wire loads. The worst corner is given, and the
-testbench is named in the last column.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9b89e1b with an empty
+HOME, which called `signoff run` on each configuration in `signoff/` and took 34 min 01 s in all.
+It ended SIGNOFF OPEN for arbrix, with every failed row on the pending list, and SIGNOFF PASS for
+ce_core. Every whole-circuit testbench simulates the drawn core as extracted (with its wiring
+capacitance) and every other block as a transistor-level schematic with junction areas and
+estimated wire loads. The worst corner is given, and the testbench is named in the last column.
+`doc/datasheet.rst` gives the least, typical and greatest figure of the same run.
 
 | Row | Limit | Result | Status | Testbench |
 |---|---|---|---|---|
 | Output at full envelope | at least 12 dBm | 13.66 dBm (tt) | met | func |
-| Output change, 100% to 10% envelope | 18 to 22 dB | 26.1 dB (ss_hot), 23.7 at best | missed | func |
-| Feedthrough at zero envelope, against full | at most -50 dB | -54.2 dB (ss_hot) | met | func |
-| AM-PM, 10% to 100% | at most 5 deg | 3.63 deg (ss_cold), 1.12 at best | met | linearity |
-| AM-PM, stretch | at most 3 deg | 3.63 deg (ss_cold), met at the other corners | missed | linearity |
-| AM-AM, deviation from a line | at most 1 dB | 0.76 dB (ss_cold) | met | linearity |
-| AM-PM under mismatch | at most 5 deg | 2.24 deg (tt, 6 samples) | met | linearity |
-| AM-AM under mismatch | at most 1 dB | 0.56 dB (tt, 6 samples) | met | linearity |
+| Output change, 100% to 10% envelope | 18 to 22 dB | 25.19 dB (ss_hot), 23.31 at best | missed | func |
+| Feedthrough at zero envelope, against full | at most -50 dB | -52.14 dB (ss_hot) | met | func |
+| AM-PM, 10% to 100% | at most 5 deg | 3.02 deg (ss_cold), 1.31 at best | met | linearity |
+| AM-PM, stretch | at most 3 deg | 3.02 deg (ss_cold), met at the other corners | missed | linearity |
+| AM-AM, deviation from a line | at most 1 dB | 0.65 dB (ss_hot) | met | linearity |
+| AM-PM under mismatch | at most 5 deg | 1.73 deg (tt, 6 samples) | met | linearity |
+| AM-AM under mismatch | at most 1 dB | 0.41 dB (tt, 6 samples) | met | linearity |
 | Output power, full envelope, extracted core | at least 12 dBm | 12.64 dBm (ss_hot) | met | linearity |
-| PAE, full envelope | at least 25% | 27.1% (ss_hot) | met | linearity |
-| PAE, stretch | at least 35% | 29.9% (tt) | missed | linearity |
-| Driver, modulator quiescent, bias and control power | at most 28 mW | 9.4 mW (tt) | met | linearity |
-| Carrier on VDDE, full envelope | at most 20 mV | 33.6 mV (ss_cold), 10.8 at best | missed | linearity |
-| Envelope path bandwidth | at least 20 MHz | 18.6 MHz (ss_hot, 10%) | missed | envloop |
-| Envelope loop phase margin | at least 50 deg | 52.6 deg (ff_cold, full envelope) | met | envloop |
-| Test-mode phase margin | at least 50 deg | 61.8 deg (ff_cold, full envelope) | met | envloop |
-| Device stress, RF on | at most 100% | 99.1% (ff_cold) | met | linearity |
-| Device stress, mode changes | at most 100% | 118.1% (ss_cold), 107.4 at best | missed | modes |
-| Device stress, power-up in three orders | at most 100% | 95.3% (ff_cold, order 2) | met | startup |
-| Settling after enable, against 2 x ENV | at most 2 us | 0.64 us (ss_hot) | met | startup |
+| PAE, full envelope | at least 25% | 27.16% (ss_hot) | met | linearity |
+| PAE, stretch | at least 35% | 29.89% (tt) | missed | linearity |
+| Driver, modulator quiescent, bias and control power | at most 28 mW | 9.47 mW (tt) | met | linearity |
+| Carrier on VDDE, full envelope | at most 20 mV | 33.24 mV (ss_cold), 10.73 at best | missed | linearity |
+| Envelope path bandwidth | at least 20 MHz | 18.17 MHz (ss_hot, 10%) | missed | envloop |
+| Envelope loop phase margin | at least 50 deg | 52.36 deg (ff_cold, full envelope) | met | envloop |
+| Test-mode phase margin | at least 50 deg | 61.73 deg (ff_cold, full envelope) | met | envloop |
+| Device stress, RF on | at most 100% | 99.66% (ff_cold) | met | linearity |
+| Device stress, mode changes | at most 100% | 118.24% (ss_cold), 107.50 at best | missed | modes |
+| Device stress, power-up in three orders | at most 100% | 95.43% (ff_cold, order 2) | met | startup |
+| Settling after enable, against 2 x ENV | at most 2 us | 0.640 us (ss_hot) | met | startup |
 | Logic rail VLOG, idle and clocked | 1.50 to 1.85 V | 1.529 to 1.811 V (ss_hot, ff_cold) | met | startup |
-| Test-bus reading error | at most 3% | 0.34% (ss_cold) | met | testbus |
-| Test-bus error under mismatch | at most 3% | 1.97% (tt, 20 samples) | met | testbus |
+| Test-bus reading error | at most 3% | 0.340% (ss_cold) | met | testbus |
+| Test-bus error under mismatch | at most 3% | 2.15% (tt, 20 samples) | met | testbus |
 | Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.023 V (ss_hot) | met | modes |
-| Output carrier in test mode | at most -45.5 dBm | -58.6 dBm (ss_hot) | met | modes |
+| Output carrier in test mode | at most -45.5 dBm | -58.58 dBm (ss_hot) | met | modes |
 | Dummy load back after the carrier stops | at most 10 ns | 8.85 ns (ss_cold) | met | modes |
 | Drive released after the carrier returns | at most 20 ns | 7.03 ns (ss_cold) | met | modes |
-| VDDE against 2 x ENV while the carrier runs | within 0.3 V | 0.404 V (ff_cold), 0.340 at best | missed | modes |
-| Model AM-PM, 1% steps from 10% to 100% | at most 5 deg | 3.22 deg (ss_cold) | met | model (commit 07dc1d0) |
-| Model AM-AM, 1% steps | at most 1 dB | 0.95 dB (ss_cold) | met | model (commit 07dc1d0) |
-| Model AM-PM against the transistors | within 1 deg | 0.32 deg (tt) | met | model_check (commit 07dc1d0) |
-| Logic testbench failures | 0 | 0 | met | ctrl_bench |
-| Unknown outputs after reset, RTL and sky130_fd_sc_hd netlist | 0 | 0 | met | ctrl_reset |
+| VDDE against 2 x ENV while the carrier runs | within 0.3 V | 0.403 V (ff_cold), 0.341 at best | missed | modes |
+| Model AM-PM, 1% steps from 10% to 100% | at most 5 deg | 3.28 deg (ss_cold) | met | model |
+| Model AM-AM, 1% steps | at most 1 dB | 0.97 dB (ss_cold) | met | model |
+| Model AM-PM against the transistors | within 1 deg | 0.23 deg (ss_cold) | met | model_check |
+| Logic testbench failures | 0 | 0 of 154 checks | met | ctrl_bench |
+| Unknown outputs after reset, RTL and sky130_fd_sc_hd netlist | 0 | 0 of 342 checks | met | ctrl_reset |
 | Worst slack, ss_n40C_1v40, 5% derate | at least 0 ns | 0.665 ns | met | ctrl_flow |
 | Worst slack, ff_n40C_1v95, 5% derate | at least 0 ns | 0.178 ns | met | ctrl_flow |
 | Routing violations | 0 | 0 | met | ctrl_flow |
-| Core output, extracted core alone | at least 12 dBm | 12.57 dBm (ss_hot) | met | core (ce_core) |
+| Core output, extracted core alone | at least 12 dBm | 12.58 dBm (ss_hot) | met | core (ce_core) |
 
-The drawn core passes DRC and LVS, and its planted fault (the deep n-well left out) is caught by
-LVS. The model and logic rows above come from the whole clean-clone run of commit 07dc1d0, which
-ended SIGNOFF FAIL in 34 min 06 s on one item only: envloop refused its window at ss_cold 10%, a
-fault that the sink of the low-envelope boost now fixes (the design note "The low-envelope boost
-shifted VDDE under the envloop tones"). In that run the boost lowered AM-PM to 2.98 deg at worst,
-AM-AM to 0.65 dB and function_range to 23.3 to 25.1 dB; the other figures of the table are from
-the earlier run named above, and the datasheet's from run S of commit ada6884. All three planted
-circuit and layout faults and the logic fault (TEST_EXIT without the drive, caught by
-logic_bench) were caught there. The planted circuit fault (the replica's source on VSS) is caught by function_tt.
+The drawn core passes DRC and LVS. All four planted faults were caught in the same run: the
+replica's source on VSS by function_tt, a replica drawn ten times too narrow by model_am_pm,
+TEST_EXIT without the drive by logic_bench, and the deep n-well left out under the cascode by LVS.
+
 The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
 attempts behind them are in `doc/design_notes.rst`. The shortest bench of each block was also run
 once at the crossings of the specification's ranges (`make crossings`). Its record,
 `doc/crossings.rst`, keeps what each run printed, and its misses (VLOG at ff, 85 C and low supplies,
 the envelope bandwidth at 10% with slow devices and low passives, and function_range everywhere)
-are listed in `signoff/pending`. Under a full CI load, the runs of func, envloop, modes and
-linearity take up to twice the time a run that the architecture allows, which `signoff/pending`
-lists as `bench_time`.
+are listed in `signoff/pending`. The runs of func, envloop, linearity and modes take longer than the
+architecture's time for a run, which `signoff/pending` lists as `bench_time`.
 
 ## The drawn core
 
@@ -205,7 +200,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|---|---|
 | RFIN | input | 0 dBm from 50 ohm | Phase-modulated carrier, 2.40 to 2.48 GHz |
 | RFOUT | output | 50 ohm | Output |
-| ENV | input | 0.08 to 0.8 V | Envelope, VDDE = 2 x ENV, clamped between 0.866 and 0.896 V (modes, the run of the results) |
+| ENV | input | 0.08 to 0.8 V | Envelope, VDDE = 2 x ENV, clamped between 0.866 and 0.897 V (modes, the run of the results) |
 | IBIAS | input | 10 uA into the pin | Reference current |
 | EN | input | 1.8 V logic | Enable |
 | TEST | input | 1.8 V logic | Test mode: drive gated off, test bus connected |
