@@ -659,7 +659,9 @@ bench_time (the architecture's time a run of func, envloop, modes and linearity)
       power 1.3 mdB away. The device loads per iteration do not change, so the gain is lost in
       the spread of the machine's load.
    In the clean-clone run of 9b89e1b, with every core busy, func took up to 4.2 minutes, envloop
-   4.7 (ff_cold, full envelope), linearity 9.2 and modes 7.5. All four stay over the
+   4.7 (ff_cold, full envelope), linearity 9.2 and modes 7.5. A second clean-clone run of 8fcdd58,
+   with every figure the same, took up to 4.7, 4.8, 10.8 and 11.1 minutes (all at ff_cold) and
+   44 min 30 s in all against 34 min 01 s. All four stay over the
    architecture's times, and ``signoff/pending`` lists them.
 
 Agreement of the loop-gain methods (within 1 dB and 5 degrees), now met

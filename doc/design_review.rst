@@ -347,5 +347,5 @@ Review of the changed plan
        other at model, model_check runs the whole circuit at four levels beside its block runs, and
        ngspice factors the circuit with KLU. A run of func, envloop, linearity or modes still takes
        longer than the plan's time, so ``bench_time`` stands in ``signoff/pending``. The clean-clone
-       run of 9b89e1b took 34 min 01 s.
+       run of 9b89e1b took 34 min 01 s, and one of 8fcdd58, with every figure the same, 44 min 30 s.
      - the CI time printed by ``.ci/run``; ``bench_time`` in ``signoff/pending``

@@ -103,7 +103,9 @@ once at the crossings of the specification's ranges (`make crossings`). Its reco
 `doc/crossings.rst`, keeps what each run printed, and its misses (VLOG at ff, 85 C and low supplies,
 the envelope bandwidth at 10% with slow devices and low passives, and function_range everywhere)
 are listed in `signoff/pending`. The runs of func, envloop, linearity and modes take longer than the
-architecture's time for a run, which `signoff/pending` lists as `bench_time`.
+architecture's time for a run, which `signoff/pending` lists as `bench_time`. A second clean-clone run
+of 8fcdd58 gave every figure of the table again, but took 44 min 30 s, because its runs were up to
+half as long again.
 
 ## The drawn core
 
