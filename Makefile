@@ -95,3 +95,11 @@ RUN ?= $(BUILD)/signoff/arbrix
 plots:
 	@command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	tclsh doc/plots/plots.tcl $(RUN) $(BUILD)/plots doc
+
+# Linearity and core with the strap table's resistances in a copy of the extraction, outside CI
+.PHONY: strap_run
+TABLE ?= doc/design_notes.rst
+STRAP_RECORD ?= doc/strap_run.txt
+
+strap_run: all
+	tclsh layout/strap_run.tcl $(TABLE) $(STRAP_RECORD)
