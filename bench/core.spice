@@ -26,7 +26,7 @@ xint vdrv primary gsw vbsw gswb xfmr lp=4n ls=2.5n k=0.7 ks=0.7
 rbias1 vdrv vbsw 27k
 rbias2 vbsw 0 30k
 cbias vbsw 0 2p
-xdummy 0 gswb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=500 nf=50
+xdummy 0 gswb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=500 nf=200
 
 xcore drain gsw gswb vdde vg en_ctrl ib_ctrl vdd33 0 ce_core
 xout drain vdde rfout 0 outnet

@@ -496,6 +496,81 @@ The replica fault stopped being caught once the core was drawn
    is an error, not a catch. The fault now rebuilds the layout and its extraction from the patched
    schematic, as a designer's slip would reach both.
 
+The first drawing was one column 874 um tall
+   The first script stacked every device of the schematic in one column and joined them over
+   metal3 trunks, so the cascode quarters hung 100 to 500 um down the trunks from the switch.
+   With the geometry's own resistance put into a copy of the extraction (2.3 ohm on the switch
+   node, 0.8 ohm on the drain), linearity at ss_hot read 11.35 dBm and 20.9% PAE, and 10 ohm
+   between the gate bypass and the cascode gates gave 7.95 degrees of AM-PM. The script now draws
+   the floorplan below, written out by hand, and no longer places or routes from the netlist.
+
+The compact cascode cell
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four quarters stand side by side on a 92 um pitch. Each cascode quarter (110 fingers of 8 um)
+stands directly over its switch quarter (50 fingers of 2.5 um), so the switch node is a metal4
+and metal5 strap about 10 um long. Drain and source strips leave every finger on metal2 and land
+on metal3 plates over the upper and lower halves, and metal4 and metal5 take the drain up to a
+12 um bar on the top edge. VSS runs down a 17 um channel of metal3 and metal4 beside each switch
+quarter to a bar on the bottom edge. The cascode gates are contacted at both ends, on straps of
+metal2 and metal3 3 um wide that run along the whole row and join between the quarters. The four
+bypass capacitors of each quarter stand beside its switch quarter, with their metal3 plates on VG
+drawn straight out of the lower gate strap and their top plates on VDDE joined by a metal5 band.
+The replicas stand at the left of the cascode in the same row, with the same 8 um fingers and a
+dummy finger at each end, each in its own deep n-well. CN stands at the right end of the switch
+node, its bottom plate drawn out of the last quarter's source plate. The control devices stand
+in one column at the left, each net on a metal3 rail.
+
+Strap table
+~~~~~~~~~~~
+
+The extraction holds capacitance only, so the drawn metal's resistance is counted here, as
+squares times the sheet resistance of the kit's Magic technology file (metal1 and metal2 0.125,
+metal3 and metal4 0.047, metal5 0.029 and poly 48.2 ohm per square). Stacked layers count as
+one sheet, and strips and plates that collect current along their length count a third of their
+end-to-end resistance. A bar that serves the four quarters from a port at its centre counts the
+resistance that dissipates the same power. The rows with a net in the first column give what
+``make strap_run`` inserts in a copy of the extraction, and the budgets are 0.3 ohm for the
+switch node, the drain and VSS and 1 ohm from any quarter's gates to its bypass. The vias are not
+counted.
+
+=============  ===============================================================  =======  ======
+Net            Path                                                             Squares  Ohm
+=============  ===============================================================  =======  ======
+\              switch drain strips, metal1, 25 a quarter                        0.072    0.009
+\              switch node strap, metal4 and metal5                             0.131    0.002
+\              spread over the cascode's source half, metal4 and metal5         0.686    0.012
+\              cascode source strips, metal1, 56 a quarter                      0.104    0.013
+\              sum of one quarter                                                        0.037
+SW             four quarters in parallel                                                 0.009
+\              cascode drain strips, metal1, 55 a quarter                       0.105    0.013
+\              drain plate up to the bar, metal4 and metal5                     0.078    0.001
+\              sum of one quarter                                                        0.015
+\              bar 12 um wide from the port at the top edge's centre            2.875    0.052
+DRAIN          quarters in parallel and the bar                                          0.055
+\              switch source strips, metal1, 26 a quarter                       0.070    0.009
+\              channel 17.3 um by 69.5 um, metal3 and metal4                    4.017    0.094
+\              sum of one quarter                                                        0.103
+\              bar 7.5 um wide from the port at the bottom edge's centre        4.600    0.060
+VSS            quarters in parallel and the bar                                          0.086
+VDDE           bypass band 54 um wide, metal5, from the port at its right end   2.619    0.076
+\              cascode poly, 16 squares a finger, both ends, 110 a quarter      16.0     0.584
+\              upper gate strap, metal2 and metal3, end to end                  29.1     0.994
+\              strap joint between quarters, metal3                             2.34     0.110
+\              lower gate strap to the bypass plates                                     0.020
+VG, quarter A  gates to bypass, upper strap fed from both joints                         0.623
+VG, quarter D  gates to bypass, upper strap fed from one joint                           0.693
+VG             four quarters in parallel (B and C as A)                                  0.160
+\              switch poly, 16.7 squares a finger, one end, 200 fingers         16.7     1.339
+\              gate drops, metal3 3 um by 56 um, four in parallel               18.6     0.219
+\              gate bus 3 um wide, metal4 and metal5, from its centre           11.5     0.206
+GSW            switch gate, poly, drops and bus                                          1.764
+=============  ===============================================================  =======  ======
+
+Each quarter's gates reach their bypass over at most 0.69 ohm, of which 0.58 ohm is the poly.
+The gate resistance of a quarter comes from a ladder of the fingers' poly with the two strap
+resistances at its ends, solved for the power that the gate current dissipates.
+
 Rows still missed
 -----------------
 

@@ -349,3 +349,68 @@ Review of the changed plan
        longer than the plan's time, so ``bench_time`` stands in ``signoff/pending``. The clean-clone
        run of 9b89e1b took 34 min 01 s, and one of 8fcdd58, with every figure the same, 44 min 30 s.
      - the CI time printed by ``.ci/run``; ``bench_time`` in ``signoff/pending``
+
+Review of the drawn core
+------------------------
+
+The drawn core was read with the geometry's own resistance put into copies of its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - The core was one column 874 um tall, with the cascode quarters 100 to 500 um down metal3
+       trunks from the switch. About 2.3 ohm on the switch node and 0.8 ohm on the drain gave
+       11.35 dBm and 20.9% PAE at ss_hot.
+     - serious
+     - ce_core is drawn as one compact cascode cell from a floorplan written out in the layout
+       script. Each cascode quarter stands over its own switch quarter, and the drain and VSS run on
+       stacked metal to bars on the cell's edges. The strap table in the design notes counts 0.009
+       ohm on the switch node, 0.055 ohm on the drain and 0.086 ohm on VSS.
+     - DRC, LVS and core_output_power (signoff/ce_core.toml); ``make strap_run`` and its record
+       ``doc/strap_run.txt``, linearity and core at ss_hot and ff_cold with the table inserted
+   * - R33
+     - The cascode gates reached their bypass over about 24 ohm of metal2, 18 ohm of poly and 20 ohm
+       of metal4, and 10 ohm there gave 7.95 degrees of AM-PM at ss_hot.
+     - serious
+     - Cascode fingers of 8 um contacted at both ends, gate straps of metal2 and metal3 3 um wide,
+       and four bypass capacitors beside each switch quarter whose VG plates are drawn out of the
+       lower strap. Each quarter's gates reach their bypass over at most 0.69 ohm, 0.58 ohm of it
+       poly. The switch gate's own 1.76 ohm is counted and inserted too.
+     - the same table and strap run as R32
+   * - R34
+     - The output had no harmonic filter, with H2 at -9.9 to -15.1 dBc.
+     - serious
+     - A series coil and capacitor resonant at 2f0 on the output, its capacitance at f0 taken into
+       the tuning.
+     - the project rows second_harmonic and third_harmonic (linearity)
+   * - R35
+     - The f0 trap and the VDDE bypass anti-resonate near 3.27 GHz, 0.2 nH from the carrier.
+     - serious
+     - Not built yet. The damped trap beside the feed coil's cold end belongs to the envelope
+       path's next revision.
+     - vdde_ripple, in ``signoff/pending``
+   * - R36
+     - The envelope loop's crossing moves 3.2 times with the level at ss_hot.
+     - serious
+     - Not built yet. The class-AB pass-gate buffer or a bias that rises as the envelope falls
+       belongs to the envelope path's next revision.
+     - envelope_bandwidth, in ``signoff/pending``
+   * - R37
+     - The ENV clamp amplifier acts about 20 ns after an ENV step above full scale.
+     - serious
+     - Not built yet. A clamp on ENV ahead of the error amplifier belongs to the envelope path's
+       next revision.
+     - stress_modes and vdde_step, in ``signoff/pending``
+   * - R38
+     - The README's results table mixed three runs and the datasheet described an older commit.
+     - minor
+     - The README and the datasheet take every figure from one clean-clone run of the commit they
+       describe, named beside the figures.
+     - README and datasheet

@@ -20,6 +20,19 @@ set channel [open $source r]
 set lines [split [read $channel] "\n"]
 close $channel
 
+# Read a SPICE number, whose scale suffix Magic writes on large areas and perimeters
+proc number {text} {
+    set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]
+        || ![string is double -strict $mantissa]} {
+        return -code error "not a number"
+    }
+    if {$suffix eq ""} {
+        return $mantissa
+    }
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
 # Group the fingers
 set order {}
 set kept {}
@@ -30,7 +43,7 @@ foreach line $lines {
     }
     set values [dict create]
     foreach field $rest {
-        if {![regexp {^(\w+)=([-+0-9.eE]+)$} $field -> key value]} {
+        if {![regexp {^(\w+)=(\S+)$} $field -> key text] || [catch {number $text} value]} {
             error "merge: cannot read '$field' in: $line"
         }
         dict set values $key $value

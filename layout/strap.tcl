@@ -1,6 +1,6 @@
 # Strap resistances in the extracted core
 
-set keys {SW DRAIN VSS VDDE VG}
+set keys {SW DRAIN VSS VDDE VG GSW}
 
 proc fail {message} {
     puts stderr "strap: $message"
@@ -182,6 +182,7 @@ foreach device $devices {
         sky130_fd_pr__nfet_01v8 {
             if {$count == 4 && [same [lindex $nets 1] GSW]} {
                 lappend moves VSS $index {0 2 3}
+                lappend moves GSW $index {1}
             }
         }
         sky130_fd_pr__cap_mim_m3_1 {

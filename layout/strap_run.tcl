@@ -51,8 +51,8 @@ foreach line [split $report "\n"] {
         lappend straps [list $key $ohm $net $node $count]
     }
 }
-if {[llength $straps] != 5} {
-    fail "the strap script reported [llength $straps] of 5 straps"
+if {[llength $straps] != 6} {
+    fail "the strap script reported [llength $straps] of 6 straps"
 }
 
 # Copy the project for one run with the strap netlist in place of the merged one

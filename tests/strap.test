@@ -33,16 +33,16 @@ proc line {lines name} {
 
 test strap-resistors {one resistor a key, its value from the last column of the key's own row} -body {
     lsearch -inline -all -regexp [strap $table $netlist] {^R}
-} -result {{Rstrap_sw sw sw_strap 0.2} {Rstrap_drain DRAIN drain_strap 0.3} {Rstrap_vss VSS vss_strap 0.1} {Rstrap_vdde VDDE vdde_strap 0.25} {Rstrap_vg VG vg_strap 0.75}}
+} -result {{Rstrap_sw sw sw_strap 0.2} {Rstrap_drain DRAIN drain_strap 0.3} {Rstrap_vss VSS vss_strap 0.1} {Rstrap_vdde VDDE vdde_strap 0.25} {Rstrap_vg VG vg_strap 0.75} {Rstrap_gsw GSW gsw_strap 1.5}}
 
 test strap-cascode {the cascode's drain, gate, source and body move, in either diffusion order} -body {
     set lines [strap $table $netlist]
     list [line $lines XM0] [line $lines XM1]
 } -result {{XM0 drain_strap vg_strap sw_strap sw_strap sky130_fd_pr__nfet_g5v0d10v5 w=962.5 l=0.5 nf=22 ad=139 as=139 pd=968 ps=968} {XM1 sw_strap vg_strap drain_strap sw_strap sky130_fd_pr__nfet_g5v0d10v5 w=612.5 l=0.5 nf=14 ad=88 as=101 pd=616 ps=704}}
 
-test strap-switch {the switch's source and body move, its drain stays on the switch node} -body {
+test strap-switch {the switch's gate, source and body move, its drain stays on the switch node} -body {
     line [strap $table $netlist] XM2
-} -result {XM2 vss_strap GSW sw vss_strap sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=50 ad=85 as=82 pd=537 ps=516}
+} -result {XM2 vss_strap gsw_strap sw vss_strap sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=50 ad=85 as=82 pd=537 ps=516}
 
 test strap-bypass {the bypass moves its VDDE end in either terminal order, the GSWB capacitor stays} -body {
     set lines [strap $table $netlist]
@@ -64,7 +64,7 @@ test strap-kept {the replica, control devices and every capacitor stay on their 
 test strap-progress {one line a key with its resistance and devices moved} -body {
     set target [makeFile {} strapped.spice]
     lrange [split [exec tclsh $script $table $netlist $target] "\n"] 0 end-1
-} -result {{strap: SW 0.2 ohm between sw and sw_strap, 2 devices moved} {strap: DRAIN 0.3 ohm between DRAIN and drain_strap, 2 devices moved} {strap: VSS 0.1 ohm between VSS and vss_strap, 1 device moved} {strap: VDDE 0.25 ohm between VDDE and vdde_strap, 2 devices moved} {strap: VG 0.75 ohm between VG and vg_strap, 2 devices moved}}
+} -result {{strap: SW 0.2 ohm between sw and sw_strap, 2 devices moved} {strap: DRAIN 0.3 ohm between DRAIN and drain_strap, 2 devices moved} {strap: VSS 0.1 ohm between VSS and vss_strap, 1 device moved} {strap: VDDE 0.25 ohm between VDDE and vdde_strap, 2 devices moved} {strap: VG 0.75 ohm between VG and vg_strap, 2 devices moved} {strap: GSW 1.5 ohm between GSW and gsw_strap, 1 device moved}}
 
 test strap-missing-key {a key without a row fails} -body {
     strap [variant $table missing.rst {"VSS            source" "VSS, B         source"}] $netlist

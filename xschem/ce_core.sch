@@ -14,31 +14,31 @@ C {ipin.sym} 40 120 0 0 {name=p5 lab=EN_CTRL}
 C {iopin.sym} 40 150 0 0 {name=p6 lab=IB_CTRL}
 C {iopin.sym} 40 180 0 0 {name=p7 lab=VDD33}
 C {iopin.sym} 40 210 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1 L=0.15 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1A L=0.15 W=125 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l1 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=GSW}
 C {lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {switch, about 1 ohm at full gate drive} 240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 100 0 0 {name=M2A L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {switch quarter, 2.5 um fingers keep the gate resistance near 1 ohm a quarter} 240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 100 0 0 {name=M2A L=0.5 W=880 nf=110 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 680 70 0 1 {name=l5 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 640 100 0 0 {name=l6 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 680 130 0 1 {name=l7 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 680 100 0 1 {name=l8 sig_type=std_logic lab=SW}
-T {cascode quarter, the model bins stop at 1 mm} 600 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 100 0 0 {name=M2B L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cascode quarter, 8 um fingers keep the poly under 0.6 ohm a quarter; the model bins stop at 1 mm} 600 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 100 0 0 {name=M2B L=0.5 W=880 nf=110 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1040 70 0 1 {name=l9 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 1000 100 0 0 {name=l10 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1040 130 0 1 {name=l11 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1040 100 0 1 {name=l12 sig_type=std_logic lab=SW}
 T {cascode quarter} 960 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=MR1 L=0.5 W=300 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=MR1 L=0.5 W=304 nf=38 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 1 {name=l15 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1720 100 0 0 {name=l16 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1760 130 0 1 {name=l17 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 1760 100 0 1 {name=l18 sig_type=std_logic lab=VDDE}
-T {replica on VDDE, 200 uA in 300 um, wide enough that the switch node stays under its rating at ff_cold} 1680 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 320 0 0 {name=MR2 L=0.5 W=800 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {replica on VDDE, 200 uA in 304 um (38 fingers of the cascode's 8 um), wide enough that the switch node stays under its rating at ff_cold} 1680 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 320 0 0 {name=MR2 L=0.5 W=800 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l21 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 280 320 0 0 {name=l22 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 320 350 0 1 {name=l23 sig_type=std_logic lab=VLIM}
@@ -102,61 +102,61 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=C5 W=14 L=14 MF=1 model=cap
 C {lab_pin.sym} 660 1170 0 1 {name=l101 sig_type=std_logic lab=GSWB}
 C {lab_pin.sym} 660 1230 0 1 {name=l102 sig_type=std_logic lab=SW}
 T {CN, cancels the gate-drain charge of M1 from the antiphase drive} 600 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 1200 0 0 {name=M2C L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 1200 0 0 {name=M2C L=0.5 W=880 nf=110 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1400 1170 0 1 {name=l121 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 1360 1200 0 0 {name=l122 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1400 1230 0 1 {name=l123 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1400 1200 0 1 {name=l124 sig_type=std_logic lab=SW}
 T {cascode quarter} 1320 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 1200 0 0 {name=M2D L=0.5 W=875 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 1200 0 0 {name=M2D L=0.5 W=880 nf=110 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 1170 0 1 {name=l125 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 1720 1200 0 0 {name=l126 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1760 1230 0 1 {name=l127 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1760 1200 0 1 {name=l128 sig_type=std_logic lab=SW}
 T {cascode quarter, 3.5 mm in all, wide enough that the drain phase holds from 10% to full envelope} 1680 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1640 0 0 {name=CB1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 300 1610 0 1 {name=lb1a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 300 1670 0 1 {name=lb1b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1640 0 0 {name=CB2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 660 1610 0 1 {name=lb2a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 660 1670 0 1 {name=lb2b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1640 0 0 {name=CB3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1020 1610 0 1 {name=lb3a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1020 1670 0 1 {name=lb3b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1640 0 0 {name=CB4 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1380 1610 0 1 {name=lb4a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1380 1670 0 1 {name=lb4b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 1640 0 0 {name=CB5 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1740 1610 0 1 {name=lb5a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1740 1670 0 1 {name=lb5b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1640 0 0 {name=CB6 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2100 1610 0 1 {name=lb6a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2100 1670 0 1 {name=lb6b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1640 0 0 {name=CB7 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2460 1610 0 1 {name=lb7a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2460 1670 0 1 {name=lb7b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1860 0 0 {name=CB8 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 300 1830 0 1 {name=lb8a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 300 1890 0 1 {name=lb8b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1860 0 0 {name=CB9 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 660 1830 0 1 {name=lb9a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 660 1890 0 1 {name=lb9b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1860 0 0 {name=CB10 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1020 1830 0 1 {name=lb10a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1020 1890 0 1 {name=lb10b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1860 0 0 {name=CB11 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1380 1830 0 1 {name=lb11a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1380 1890 0 1 {name=lb11b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 1860 0 0 {name=CB12 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1740 1830 0 1 {name=lb12a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1740 1890 0 1 {name=lb12b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1860 0 0 {name=CB13 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2100 1830 0 1 {name=lb13a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2100 1890 0 1 {name=lb13b sig_type=std_logic lab=VDDE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1860 0 0 {name=CB14 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2460 1830 0 1 {name=lb14a sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2460 1890 0 1 {name=lb14b sig_type=std_logic lab=VDDE}
-T {gate bypass, 14 units of 30 um (the largest the kit generator draws), 25 pF in all} 240 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1640 0 0 {name=CB1 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 1610 0 1 {name=lb1a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 300 1670 0 1 {name=lb1b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1640 0 0 {name=CB2 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 660 1610 0 1 {name=lb2a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 660 1670 0 1 {name=lb2b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1640 0 0 {name=CB3 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1020 1610 0 1 {name=lb3a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1020 1670 0 1 {name=lb3b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1640 0 0 {name=CB4 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 1610 0 1 {name=lb4a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1380 1670 0 1 {name=lb4b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 1640 0 0 {name=CB5 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1740 1610 0 1 {name=lb5a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1740 1670 0 1 {name=lb5b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1640 0 0 {name=CB6 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 1610 0 1 {name=lb6a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2100 1670 0 1 {name=lb6b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1640 0 0 {name=CB7 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2460 1610 0 1 {name=lb7a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2460 1670 0 1 {name=lb7b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1860 0 0 {name=CB8 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 1830 0 1 {name=lb8a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 300 1890 0 1 {name=lb8b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1860 0 0 {name=CB9 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 660 1830 0 1 {name=lb9a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 660 1890 0 1 {name=lb9b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1860 0 0 {name=CB10 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1020 1830 0 1 {name=lb10a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1020 1890 0 1 {name=lb10b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1860 0 0 {name=CB11 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 1830 0 1 {name=lb11a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1380 1890 0 1 {name=lb11b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 1860 0 0 {name=CB12 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1740 1830 0 1 {name=lb12a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1740 1890 0 1 {name=lb12b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1860 0 0 {name=CB13 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 1830 0 1 {name=lb13a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2100 1890 0 1 {name=lb13b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1860 0 0 {name=CB14 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2460 1830 0 1 {name=lb14a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2460 1890 0 1 {name=lb14b sig_type=std_logic lab=VG}
+T {gate bypass, 16 units of 28 x 30 um, four beside each switch quarter, 27 pF in all; the metal3 plate is on VG so the gate strap runs straight into it} 240 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2140 0 0 {name=MPB L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 2110 0 1 {name=l201 sig_type=std_logic lab=VDD33}
 C {lab_pin.sym} 280 2140 0 0 {name=l202 sig_type=std_logic lab=IB_CTRL}
@@ -249,3 +249,37 @@ C {lab_pin.sym} 2740 760 0 0 {name=l317 sig_type=std_logic lab=VBS}
 C {lab_pin.sym} 2780 790 0 1 {name=l318 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 760 0 1 {name=l319 sig_type=std_logic lab=VSS}
 T {returns the boost current from VDDE, so the modulator sees none of it} 2720 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2700 0 0 {name=M1B L=0.15 W=125 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 2670 0 1 {name=l1bd sig_type=std_logic lab=SW}
+C {lab_pin.sym} 640 2700 0 0 {name=l1bg sig_type=std_logic lab=GSW}
+C {lab_pin.sym} 680 2730 0 1 {name=l1bs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 2700 0 1 {name=l1bb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 2700 0 0 {name=M1C L=0.15 W=125 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 2670 0 1 {name=l1cd sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1000 2700 0 0 {name=l1cg sig_type=std_logic lab=GSW}
+C {lab_pin.sym} 1040 2730 0 1 {name=l1cs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 2700 0 1 {name=l1cb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2700 0 0 {name=M1D L=0.15 W=125 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 2670 0 1 {name=l1dd sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1360 2700 0 0 {name=l1dg sig_type=std_logic lab=GSW}
+C {lab_pin.sym} 1400 2730 0 1 {name=l1ds sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 2700 0 1 {name=l1db sig_type=std_logic lab=VSS}
+T {switch quarters, each under its own cascode quarter} 600 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 2700 0 0 {name=MR1D L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1760 2670 0 1 {name=lr1dd sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1720 2700 0 0 {name=lr1dg sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1760 2730 0 1 {name=lr1ds sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 1760 2700 0 1 {name=lr1db sig_type=std_logic lab=VDDE}
+T {end fingers of MR1, drawn as dummies} 1680 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 2700 0 0 {name=MR2D L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 2670 0 1 {name=lr2dd sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 2080 2700 0 0 {name=lr2dg sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2120 2730 0 1 {name=lr2ds sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 2120 2700 0 1 {name=lr2db sig_type=std_logic lab=VLIM}
+T {end fingers of MR2, drawn as dummies} 2040 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 1640 0 0 {name=CB15 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2820 1610 0 1 {name=lb15a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2820 1670 0 1 {name=lb15b sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 1860 0 0 {name=CB16 W=28 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2820 1830 0 1 {name=lb16a sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 2820 1890 0 1 {name=lb16b sig_type=std_logic lab=VG}

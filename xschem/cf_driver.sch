@@ -30,7 +30,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 100 0 0 {name=C3 W=50 L=50 MF=1 model=cap
 C {lab_pin.sym} 1020 70 0 1 {name=l5 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1020 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {cold end of the gate coil, small enough for the bias to charge in 40 ns} 960 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=66 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=88 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 1 {name=l9 sig_type=std_logic lab=DDRV}
 C {lab_pin.sym} 1720 100 0 0 {name=l10 sig_type=std_logic lab=GIN}
 C {lab_pin.sym} 1760 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
@@ -52,10 +52,10 @@ C {lab_pin.sym} 680 290 0 1 {name=l21 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 640 320 0 0 {name=l22 sig_type=std_logic lab=IB_DRV}
 C {lab_pin.sym} 680 350 0 1 {name=l23 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 680 320 0 1 {name=l24 sig_type=std_logic lab=VDRV}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 320 0 0 {name=C4 W=15.66 L=15.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 320 0 0 {name=C4 W=6.5 L=6.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 1 {name=l25 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 1020 350 0 1 {name=l26 sig_type=std_logic lab=TMID}
-T {with the transformer primary and the reflected gate load, open at f0} 960 370 0 0 0.2 0.2 {}
+T {with the transformer primary and the reflected gate load, open at f0; 6.5 um since both gate ends carry about 0.3 pF of wiring} 960 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 320 0 0 {name=C5 W=11.68 L=11.68 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1380 290 0 1 {name=l27 sig_type=std_logic lab=TMID}
 C {lab_pin.sym} 1380 350 0 1 {name=l28 sig_type=std_logic lab=DDRV}
@@ -148,16 +148,16 @@ C {lab_pin.sym} 2080 980 0 0 {name=l239 sig_type=std_logic lab=DRVB}
 C {lab_pin.sym} 2120 1010 0 1 {name=l240 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 980 0 1 {name=l241 sig_type=std_logic lab=VSS}
 T {clamps the antiphase end alike} 2040 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M13 L=0.15 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M13 L=0.15 W=500 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l242 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 1200 0 0 {name=l243 sig_type=std_logic lab=GSWB}
 C {lab_pin.sym} 320 1230 0 1 {name=l244 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1200 0 1 {name=l245 sig_type=std_logic lab=VSS}
 T {dummy gate, a copy of the switch M1} 240 1250 0 0 0.2 0.2 {}
-C {capa.sym} 660 1200 0 0 {name=C13 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 660 1200 0 0 {name=C13 m=1 value=270f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 660 1170 0 1 {name=l246 sig_type=std_logic lab=GSWB}
 C {lab_pin.sym} 660 1230 0 1 {name=l247 sig_type=std_logic lab=VSS}
-T {estimated wire load} 600 1250 0 0 0.2 0.2 {}
+T {wiring of the drawn switch gate (0.29 pF extracted) less that of the CN end (0.02 pF), so both transformer ends see the same load} 600 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 1420 0 0 {name=M14 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1040 1390 0 1 {name=l301 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1000 1420 0 0 {name=l302 sig_type=std_logic lab=VMID}

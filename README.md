@@ -94,7 +94,7 @@ estimated wire loads. The worst corner is given, and the testbench is named in t
 | Core output, extracted core alone | at least 12 dBm | 12.58 dBm (ss_hot) | met | core (ce_core) |
 
 The drawn core passes DRC and LVS. All four planted faults were caught in the same run: the
-replica's source on VSS by function_tt, a replica drawn ten times too narrow by model_am_pm,
+replica's source on VSS by function_tt, a replica drawn with 4 of its 38 fingers by model_am_pm,
 TEST_EXIT without the drive by logic_bench, and the deep n-well left out under the cascode by LVS.
 
 The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
