@@ -20,5 +20,9 @@ for layer in view.each_layer():
     if layer.source_layer in (235, 81):
         layer.visible = False
 
-view.save_image(png, 600, 900)
+# Size the picture to the cell's own proportions
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 1000
+height = max(200, min(1400, int(width * box.height() / box.width())))
+view.save_image(png, width, height)
 print(f"picture: wrote {png}")

@@ -30,7 +30,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 100 0 0 {name=C3 W=50 L=50 MF=1 model=cap
 C {lab_pin.sym} 1020 70 0 1 {name=l5 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1020 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {cold end of the gate coil, small enough for the bias to charge in 40 ns} 960 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=88 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=72 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 1 {name=l9 sig_type=std_logic lab=DDRV}
 C {lab_pin.sym} 1720 100 0 0 {name=l10 sig_type=std_logic lab=GIN}
 C {lab_pin.sym} 1760 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
