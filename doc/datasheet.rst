@@ -806,11 +806,41 @@ Drawn core
 ----------
 
 The core (ce_core) holds the switch, the cascode and its replicas, the control circuit, the
-neutralising capacitor and the 25 pF gate bypass. It is drawn in Magic from the kit's device
-generators, and the build matches its extraction against the schematic before any testbench uses
-it. Its DRC and LVS are signed off by its own configuration, as the README describes. The
-extraction is simulated in every whole-circuit figure of this datasheet. The coils, the transformer, the output network and the driver tanks stay
-outside it.
+neutralising capacitor and the 27 pF gate bypass. It is drawn in Magic from the kit's device
+generators as one compact cascode cell, with each cascode quarter over its own switch quarter, and
+the build matches its extraction against the schematic before any testbench uses it. Its DRC and
+LVS are signed off by its own configuration, as the README describes. The extraction is simulated
+in every whole-circuit figure of this datasheet. The coils, the transformer, the output network
+and the driver tanks stay outside it.
+
+The extraction holds capacitance only. The drawn metal's resistance is counted in the design
+notes ("Strap table").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Path
+     - Resistance, ohm
+     - Budget, ohm
+   * - Switch node, switch to cascode
+     - 0.009
+     - 0.3
+   * - Drain, cascode to the port
+     - 0.055
+     - 0.3
+   * - VSS, switch to the port
+     - 0.086
+     - 0.3
+   * - VDDE, gate bypass to the port
+     - 0.076
+     -
+   * - Cascode gates to their bypass, worst quarter
+     - 0.69
+     - 1
+   * - Switch gate, poly and bus
+     - 1.76
+     -
 
 .. figure:: ce_core_layout.png
 

@@ -571,6 +571,50 @@ Each quarter's gates reach their bypass over at most 0.69 ohm, of which 0.58 ohm
 The gate resistance of a quarter comes from a ladder of the fingers' poly with the two strap
 resistances at its ends, solved for the power that the gate current dissipates.
 
+The bypass plates stood too close to other metal3
+   The first drawing of the cell broke 983 MIM spacing rules, because the VSS channel and the
+   gate drop ran 0.44 um from the bypass plates and Magic wants 1.2 um from a bottom plate and
+   1.34 um from the capacitor. Both now keep 1.34 um. Neighbouring quarters' plates, which Magic
+   takes as unrelated metal3 however they are wired, are joined into one plate, and CN moved 1.6 um
+   away from the last bypass plate.
+
+The switch-node strap touched the bypass contact column
+   The metal4 of the switch node over the lower gate strap came within 0.21 um of the bypass
+   capacitors' bottom-plate column, where metal4 wider than 3 um needs 0.4 um. The bypass rows
+   moved down 0.4 um.
+
+The isolated wells had taps only at their sides
+   With the generator's ring contacts on the left and right only, n+ diffusion in the middle of a
+   quarter was 40 um from a p-well tap, against 15 um (LU.2.1, 372 places). The rings now carry
+   contacts on all four sides, under the metal1 gate bars, which they do not touch.
+
+The control column's first n-well stood by a deep n-well
+   The first p-channel device of the control column came within 4.5 um of a replica's deep n-well.
+   The column now starts 3 um lower.
+
+Magic wrote an area as 1.08164k
+   The finger merge read only plain numbers and stopped on the scale suffix that Magic writes on
+   large junction areas. It now reads SPICE scale suffixes and fails on any other, with tests of
+   both.
+
+The switch gate lost 2.6 dB of output at tt
+   The four switch quarters spread over 370 um, and their gate bus on metal1 to metal3 gave the
+   switch gate 0.54 pF of wiring against 36 fF before, while the antiphase end kept its 30 fF.
+   func at tt read 11.05 dBm against 13.66, and at ss_hot linearity read 8.5 dBm with 5.5 dB of
+   AM-AM, because the driver's f0 tank was detuned and the drive was short. The bus now runs 3 um
+   wide on metal4 and metal5, which leaves 0.29 pF. Retuning the tank alone (C4 from 15.66 um to
+   7.5 um) brought func back to 13.8 dBm but left the antiphase end, now the lighter one, at 103% of
+   the thin-oxide rating at tt and 113% at ss_cold. C13 now copies the switch gate's extracted
+   wiring (0.27 pF), so both ends of the transformer see the same load. The heavier load took AM-PM at
+   ss_hot to 8 to 9 degrees, and the driver transistor grew from 66 um to 72 um, with C4 at
+   6.5 um. 88 um gave 102% stress at ss_cold and 78 um 100.05%, while 72 um reads 98.6% there
+   with 1.3 degrees of AM-PM at ss_hot.
+
+The drain and VDDE ports were far from the quarters they serve
+   A 4 um drain bar served from its centre counted 0.155 ohm, and the bypass band of VDDE with its
+   port at the left end 0.34 ohm. The drain bar is now 12 um wide, and the VDDE band covers both
+   bypass rows, 54 um wide, with its port at the right end beside CN.
+
 Rows still missed
 -----------------
 

@@ -110,15 +110,24 @@ half as long again.
 ## The drawn core
 
 ce_core (switch, cascode, replicas, control circuit, CN and gate bypass) is drawn by
-`layout/ce_core.tcl` in Magic from the kit's own device generators, from the schematic netlist
-that xschem writes, so the drawing follows the schematic. The devices stand in one column, each
-transistor whose body is not VSS in a deep n-well of its own with an n-well ring on VDD33, and every
-terminal reaches its net's metal3 trunk on a metal2 branch. The gate bypass is 14 MIM units of
-30 um, the largest that the generator draws. The drain, switch node, supplies and drive run on
-buses up to 2 um wide and 3 um trunks. The replicas stand between the two halves of the cascode, so that a
-gradient along the column moves their thresholds as it moves the cascode's. Each stands in a well
-of its own, because each body is tied to its own source, and no dummy fingers are drawn, because
-the generator draws each device as a block of its own.
+`layout/ce_core.tcl` in Magic from the kit's own device generators, to a floorplan written out in
+the script. Sizes and nets come from the schematic netlist, and the script stops if the schematic
+holds a device that the floorplan does not place. Four quarters stand side by side. Each cascode
+quarter (110 fingers of 8 um) stands over its own switch quarter (50 fingers of 2.5 um), so the
+switch node is a strap about 10 um long. The drain leaves on metal4 and metal5 to a bar on the top
+edge, and VSS runs down a channel beside each switch quarter to a bar on the bottom edge. The
+cascode gates are contacted at both ends on gate straps of metal2 and metal3, and the four 28 um by
+30 um bypass capacitors of each quarter stand beside its switch quarter with their VG plates drawn
+out of the lower strap (27 pF in all). The replicas stand at the left of the cascode row with the
+same 8 um fingers and a dummy finger at each end, each in a deep n-well of its own because each body
+is tied to its own source. CN stands at the right end of the switch node. The control devices
+stand in one column at the left, each net on a metal3 rail.
+
+The extraction holds capacitance only, so `doc/design_notes.rst` keeps a strap table of every
+power and gate net's squares and resistance: 0.009 ohm on the switch node, 0.055 ohm on the drain,
+0.086 ohm on VSS, at most 0.69 ohm from a quarter's gates to its bypass (0.58 ohm of it poly) and
+1.76 ohm on the switch gate. `make strap_run` puts these resistances into a copy of the extraction
+and runs linearity and core at ss_hot and ff_cold, and `doc/strap_run.txt` keeps what they print.
 
 ![ce_core layout](doc/ce_core_layout.png)
 
