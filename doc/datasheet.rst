@@ -176,8 +176,10 @@ carrier runs (see "Recovery from zero envelope").
 Electrical characteristics
 --------------------------
 
-The figures come from the two sign-off runs that ``.ci/run`` makes on a clean clone of commit
-9b89e1b with an empty HOME, which took 34 min 01 s in all.
+The figures come from the sign-off run of arbrix that ``.ci/run`` makes on a clean clone of commit
+4ad8f21 with an empty HOME (its spec group, 42 min), and from core runs of the same extraction
+with ``signoff sim signoff/ce_core.toml core``. That run refused the envelope loop's runs at full
+envelope at ss_hot and ss_cold, so their loop figures are missing below.
 
 .. list-table::
    :header-rows: 1
@@ -248,93 +250,93 @@ Output and efficiency
      - Limit
      - Run
    * - Output power at full envelope, into 50 ohm
-     - 12.64 (ss_hot)
-     - 13.66
-     - 14.50 (ff_cold)
+     - 12.84 (ss_hot)
+     - 13.57
+     - 14.24 (ss_cold)
      - dBm
      - 12 min at ss_hot
      - S, linearity
    * - Output power at full envelope, ce_core alone
-     - 12.58 (ss_hot)
-     - 13.59
-     - 14.64 (ff_cold)
+     - 12.29 (ss_hot)
+     - 13.38
+     - 14.20 (ff_cold)
      - dBm
      - 12 min at ss_hot
      - C, core
    * - RF power delivered into RFIN, 0 dBm available
-     - -3.47 (ff_cold)
-     - -1.16
-     - -0.03 (ss_hot)
+     - -3.23 (ff_cold)
+     - -0.93
+     - -0.05 (ss_hot)
      - dBm
      -
      - S, linearity
    * - PAE at full envelope
-     - 27.16 (ss_hot)
-     - 29.89
-     - 31.70 (ss_cold)
+     - 26.81 (ss_hot)
+     - 28.50
+     - 30.49 (ss_cold)
      - %
      - 25 min, and 35 min at tt as a stretch (not met)
      - S, linearity
    * - Overall efficiency, all four supplies, full envelope
-     - 13.50 (ff_cold)
-     - 15.11
-     - 17.94 (ss_cold)
+     - 12.81 (ff_cold)
+     - 14.47
+     - 17.24 (ss_cold)
      - %
      -
      - S, linearity
    * - Stage power from VDDE, full envelope
-     - 60.7 (ss_hot)
-     - 71.5
-     - 89.2 (ff_cold)
+     - 64.7 (ss_hot)
+     - 73.1
+     - 82.8 (ff_cold)
      - mW
      -
      - S, linearity
    * - Driver power from VDRV, full envelope
-     - 3.21 (ss_hot)
-     - 3.55
-     - 4.22 (ss_cold)
+     - 3.37 (ss_hot)
+     - 3.91
+     - 4.44 (ss_cold)
      - mW
      -
      - S, linearity
    * - Modulator loss, full envelope
-     - 52.1 (ss_hot)
-     - 75.9
-     - 113.0 (ff_cold)
+     - 55.6 (ss_hot)
+     - 77.7
+     - 104.9 (ff_cold)
      - mW
      -
      - S, linearity
    * - Driver, modulator quiescent, bias and control power
-     - 8.41 (ss_hot)
-     - 9.47
-     - 10.20 (ff_cold)
+     - 8.57 (ss_hot)
+     - 9.81
+     - 10.59 (ff_cold)
      - mW
      - 28 max at tt
      - S, linearity
    * - Output change from 100% to 10% envelope
-     - 23.31 (ss_cold)
-     - 24.57
-     - 25.19 (ss_hot)
+     - 23.49 (ss_cold)
+     - 24.48
+     - 25.29 (ss_hot)
      - dB
      - 18 to 22, not met
      - S, func
    * - Output at zero envelope, against full envelope
-     - -56.46 (ff_cold)
-     - -53.73
-     - -52.14 (ss_hot)
+     - -55.42 (ff_cold)
+     - -53.69
+     - -52.22 (ss_hot)
      - dB
      - -50 max
      - S, func
    * - Second harmonic at full envelope
-     - -15.11 (ss_hot)
-     - -12.72
-     - -9.92 (ff_cold)
+     - -14.96 (ss_hot)
+     - -13.03
+     - -11.30 (ff_cold)
      - dBc
      -
      - S, linearity
    * - Third harmonic at full envelope
-     - -29.66 (ss_hot)
-     - -26.84
-     - -24.08 (ff_cold)
+     - -27.02 (ss_hot)
+     - -24.93
+     - -22.39 (ss_cold)
      - dBc
      -
      - S, linearity
@@ -354,30 +356,30 @@ Linearity
      - Limit
      - Run
    * - AM-PM, 10% to 100% envelope, peak to peak
-     - 1.31 (ff_cold)
-     - 1.48
-     - 3.02 (ss_cold)
+     - 1.24 (tt)
+     - 1.24
+     - 3.13 (ss_cold)
      - deg
      - 5 max, and 3 max as a stretch (not met at ss_cold)
      - S, linearity
    * - AM-AM, deviation from a straight-line fit
-     - 0.29 (ff_cold)
-     - 0.40
-     - 0.65 (ss_hot)
+     - 0.26 (ss_cold)
+     - 0.34
+     - 0.67 (ss_hot)
      - dB
      - 1 max
      - S, linearity
    * - AM-PM under mismatch, 6 samples at tt
-     - 1.40
+     - 1.15
      -
-     - 1.73 (sample 2)
+     - 1.44 (sample 4)
      - deg
      - 5 max
      - S, linearity
    * - AM-AM under mismatch, 6 samples at tt
-     - 0.40
+     - 0.33
      -
-     - 0.41 (sample 2)
+     - 0.35 (sample 2)
      - dB
      - 1 max
      - S, linearity
@@ -397,86 +399,86 @@ Envelope path
      - Limit
      - Run
    * - Bandwidth from ENV to VDDE, 10% envelope
-     - 18.17 (ss_hot)
-     - 28.07
-     - 34.90 (ss_cold)
+     - 21.04 (ss_hot)
+     - 28.44
+     - 33.74 (ss_cold)
      - MHz
      - 20 min, not met at ss_hot
      - S, envloop
    * - Bandwidth from ENV to VDDE, full envelope
-     - 58.25 (ss_hot)
+     - no value (ss_hot, ss_cold)
      - 85 or more
-     - 85 or more
+     - 85 or more (ff_cold)
      - MHz
      - 20 min
      - S, envloop
    * - Loop crossing, 10% envelope
-     - 15.49 (ss_hot)
-     - 17.01
-     - 20.61 (ff_cold)
+     - 15.54 (ss_hot)
+     - 16.75
+     - 21.74 (ff_cold)
      - MHz
      -
      - S, envloop
    * - Loop crossing, full envelope
-     - 25.00 (ss_hot)
-     - 27.37
-     - 40.09 (ff_cold)
+     - 17.72 (ss_hot)
+     - 27.11
+     - 40.69 (ff_cold)
      - MHz
      -
      - S, envloop
    * - Loop phase margin, 10% envelope
-     - 74.51 (ff_cold)
-     - 86.51
-     - 86.96 (ss_hot)
+     - 72.54 (ff_cold)
+     - 87.24
+     - 92.23 (ss_hot)
      - deg
      - 50 min
      - S, envloop
    * - Loop phase margin, full envelope
-     - 52.36 (ff_cold)
-     - 62.90
-     - 63.10 (ss_cold)
+     - 51.16 (ff_cold)
+     - 62.48
+     - no value (ss_hot, ss_cold)
      - deg
      - 50 min
      - S, envloop
    * - Loop phase margin in test mode, 10% envelope
-     - 67.64 (ff_cold)
-     - 70.65
-     - 73.63 (ss_hot)
+     - 67.62 (ff_cold)
+     - 70.64
+     - 73.62 (ss_hot)
      - deg
      - 50 min
      - S, envloop
    * - Loop phase margin in test mode, full envelope
      - 61.73 (ff_cold)
-     - 64.26
-     - 65.42 (ss_hot)
+     - 64.23
+     - 65.40 (ss_hot)
      - deg
      - 50 min
      - S, envloop
    * - Carrier on VDDE at full envelope, fundamental, peak to peak
-     - 10.73 (ff_cold)
-     - 14.23
-     - 33.24 (ss_cold)
+     - 16.26 (ff_cold)
+     - 20.32
+     - 46.30 (ss_cold)
      - mV
      - 20 max, not met at ss_hot and ss_cold
      - S, linearity
    * - Carrier on the feedback node at full envelope, peak to peak
-     - 1.17 (ff_cold)
-     - 1.21
-     - 2.31 (ss_cold)
+     - 1.73 (tt)
+     - 1.73
+     - 3.21 (ss_cold)
      - mV
      -
      - S, linearity
    * - ENV clamp level
      - 0.866 (ss_hot)
-     - 0.883
-     - 0.897 (ff_cold)
+     - 0.882
+     - 0.896 (ff_cold)
      - V
      - 0.82 to 0.95
      - S, modes
    * - VDDE away from twice the clamped ENV while the carrier runs
-     - 0.341 (ss_cold)
-     - 0.371
-     - 0.403 (ff_cold)
+     - 0.342 (ss_cold)
+     - 0.368
+     - 0.405 (ff_cold)
      - V
      - 0.3 max, not met
      - S, modes
@@ -496,23 +498,23 @@ Device voltages, against the rating of each device
      - Limit
      - Run
    * - Worst device, carrier on, every level
-     - 90.6 (ss_hot)
-     - 94.7
-     - 99.7 (ff_cold)
+     - 88.8 (ss_hot)
+     - 92.9
+     - 98.6 (ss_cold)
      - %
      - 100 max
      - S, linearity
    * - Worst device, envelope steps, ENV over range, test mode and EN toggled
-     - 107.5 (ss_hot)
-     - 112.6
-     - 118.2 (ss_cold)
+     - 105.5 (ss_hot)
+     - 110.5
+     - 115.9 (ss_cold)
      - %
      - 100 max, not met
      - S, modes
    * - Worst device, power-up in three supply orders
-     - 83.2 (ss_hot, order 2)
+     - 83.4 (ss_hot, order 2)
      - 89.3 (order 0)
-     - 95.4 (ff_cold, order 2)
+     - 95.5 (ff_cold, order 2)
      - %
      - 100 max
      - S, startup
@@ -532,9 +534,9 @@ Start-up and carrier detection
      - Limit
      - Run
    * - Settling of VDDE and VG after EN, within 1%
-     - 0.549 (ff_cold, order 2)
-     - 0.592 (order 0)
-     - 0.640 (ss_hot, order 0)
+     - 0.565 (ff_cold, order 2)
+     - 0.610 (order 0)
+     - 0.656 (ss_hot, order 0)
      - us
      - 2 max
      - S, startup
@@ -546,16 +548,16 @@ Start-up and carrier detection
      - 1.50 to 1.85
      - S, startup
    * - Dummy load back on VDDE after the carrier stops
-     - 4.62 (ff_cold)
-     - 5.91
-     - 8.85 (ss_cold)
+     - 4.61 (ff_cold)
+     - 5.87
+     - 8.90 (ss_cold)
      - ns
      - 10 max
      - S, modes
    * - Drive released after the carrier returns
      - 4.76 (ff_cold)
      - 5.77
-     - 7.03 (ss_cold)
+     - 7.02 (ss_cold)
      - ns
      - 20 max
      - S, modes
@@ -575,9 +577,9 @@ Test bus and gated drive
      - Limit
      - Run
    * - Test-bus reading error, forced 10%, 50% and 100%
-     - 0.105 (ss_hot)
-     - 0.123
-     - 0.340 (ss_cold)
+     - 0.103 (ss_hot)
+     - 0.128
+     - 0.347 (ss_cold)
      - %
      - 3 max
      - S, testbus
@@ -590,15 +592,15 @@ Test bus and gated drive
      - S, testbus
    * - Switch-gate peak in test mode, 0 dBm at RFIN
      - 0.008 (ff_cold)
-     - 0.013
-     - 0.023 (ss_hot)
+     - 0.012
+     - 0.021 (ss_hot)
      - V
      - 0.3 max
      - S, modes
    * - Output carrier in test mode, 0 dBm at RFIN
-     - -75.8 (ff_cold)
-     - -66.7
-     - -58.6 (ss_hot)
+     - -78.6 (ff_cold)
+     - -69.8
+     - -61.2 (ss_hot)
      - dBm
      - -45.5 max
      - S, modes
@@ -841,6 +843,11 @@ notes ("Strap table").
    * - Switch gate, poly and bus
      - 1.76
      -
+
+With these resistances inserted in a copy of the extraction (``make strap_run`` on commit 4ad8f21,
+record "Strap resistances in the extracted core"), linearity at ss_hot reads 12.68 dBm, 25.90% PAE,
+1.57 degrees of AM-PM and 88.7% stress, and at ff_cold 13.83 dBm, 27.51% PAE, 1.17 degrees and
+97.2%. The core alone reads 12.12 dBm at ss_hot and 14.08 dBm at ff_cold.
 
 .. figure:: ce_core_layout.png
 
