@@ -615,6 +615,15 @@ The drain and VDDE ports were far from the quarters they serve
    port at the left end 0.34 ohm. The drain bar is now 12 um wide, and the VDDE band covers both
    bypass rows, 54 um wide, with its port at the right end beside CN.
 
+The envelope loop at full envelope after the redraw
+   With the compact core and the rebalanced driver, the clean-clone run of 4ad8f21 gave no
+   loop figures at full envelope at ss_hot and ss_cold. At ss_hot the loop gain at 15 MHz fell to
+   0.7 dB, where the loop crossed at 25 MHz before, the carrier on VDDE rose to 35 mV, and the
+   closed-loop gain read 2.43 at 5 MHz against its DC value of 2, which the testbench refuses.
+   The cause is not yet found. The same run reads 21.0 MHz of bandwidth at 10% at ss_hot, now met.
+   Both loop rows stand in ``signoff/pending``, and the loop's revision, with the damped f0 trap
+   of the same network, is the next step.
+
 Rows still missed
 -----------------
 
