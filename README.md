@@ -103,10 +103,12 @@ linearity at ss_hot reads 12.68 dBm, 25.90% PAE, 1.57 degrees of AM-PM and 88.7%
 13.83 dBm, 27.51% PAE, 1.17 degrees and 97.2%, and the core alone 12.12 dBm at ss_hot and 14.08 dBm
 at ff_cold.
 
-The four planted faults (the replica's source on VSS, aimed at function_tt, a replica drawn with 4
-of its 38 fingers, aimed at model_am_pm, TEST_EXIT without the drive, aimed at logic_bench, and the
-deep n-well left out under the cascode, aimed at LVS) and the ce_core sign-off were not part of that
-run.
+A second clean-clone run of f7d9520, whose pending list names those two runs, gave the same spec
+figures and ended SIGNOFF OPEN for arbrix, with every failed row on the pending list, and SIGNOFF
+PASS for ce_core (DRC, LVS and the core testbench), in 44 min 02 s. It caught all four planted
+faults: the replica's source on VSS by function_tt, a replica drawn with 4 of its 38 fingers by
+model_am_pm, TEST_EXIT without the drive by logic_bench, and the deep n-well left out under the
+cascode by LVS.
 
 The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
 attempts behind them are in `doc/design_notes.rst`. The shortest bench of each block was also run
