@@ -1,16 +1,26 @@
-# Crossing runs of the shortest benches, recorded in doc/crossings.rst
+# Crossing runs of the shortest benches and of linearity, recorded in doc/crossings.rst
 #
-# Run from the project's root with `make crossings`. Each bench walks the crossing corners in turn,
-# and the benches run side by side, so a run takes about as long as its slowest bench.
+# Run from the project's root with `make crossings`. Each bench walks its crossing corners in turn,
+# and the benches run side by side, so a run takes about as long as its slowest bench. Linearity
+# runs only at the fast, hot corners with low passives, where its rows were found missed.
 
-set corners {ff_hot_low ss_cold_low ss_rc_low ff_rc_high}
-set runs {
-    {bench/crossings.toml func}
-    {bench/crossings.toml testbus}
-    {bench/crossings.toml startup}
-    {bench/crossings.toml envloop}
-    {bench/crossings_core.toml core}
+set corners {
+    ff_hot_low          "ff, 1.62 V and 2.97 V, 85 C, typical resistors and capacitors"
+    ss_cold_low         "ss, 1.62 V and 2.97 V, -40 C, typical resistors and capacitors"
+    ss_rc_low           "ss, 1.8 V and 3.3 V, 27 C, low resistors and capacitors"
+    ff_rc_high          "ff, 1.8 V and 3.3 V, 27 C, high resistors and capacitors"
+    ff_hot_rc_low_high  "ff, 1.98 V and 3.63 V, 85 C, low resistors and capacitors"
+    ff_hot_rc_low_low   "ff, 1.62 V and 2.97 V, 85 C, low resistors and capacitors"
 }
+set block_corners {ff_hot_low ss_cold_low ss_rc_low ff_rc_high}
+set runs [list \
+    [list bench/crossings.toml func $block_corners] \
+    [list bench/crossings.toml testbus $block_corners] \
+    [list bench/crossings.toml startup $block_corners] \
+    [list bench/crossings.toml envloop $block_corners] \
+    [list bench/crossings_core.toml core $block_corners] \
+    [list bench/crossings.toml linearity {ff_hot_rc_low_high ff_hot_rc_low_low}] \
+]
 set record doc/crossings.rst
 set folder build/crossings
 file mkdir $folder
@@ -18,9 +28,9 @@ file mkdir $folder
 # Start one pipeline a bench
 set pending 0
 foreach run $runs {
-    lassign $run configuration bench
+    lassign $run configuration bench bench_corners
     set commands {}
-    foreach corner $corners {
+    foreach corner $bench_corners {
         lappend commands "echo '== $corner'; signoff sim $configuration $bench --corner $corner --samples 0 2>&1; echo \"== status \$?\""
     }
     set channel [open "| sh -c [list [join $commands {; }]]" r]
@@ -37,7 +47,7 @@ foreach run $runs {
         }
     }} $channel $bench]
     incr pending
-    puts "crossings: $bench started at [join $corners {, }]"
+    puts "crossings: $bench started at [join $bench_corners {, }]"
 }
 while {$pending > 0} {
     vwait pending
@@ -71,7 +81,8 @@ puts $channel "Crossing runs"
 puts $channel "============="
 puts $channel ""
 puts $channel "This file is written by \`\`make crossings\`\` (\`\`bench/crossings.tcl\`\`), which runs the shortest"
-puts $channel "bench of each block once at each crossing of the specification's ranges, without mismatch. The"
+puts $channel "bench of each block once at each crossing of the specification's ranges, without mismatch, and"
+puts $channel "the linearity testbench at the two fast, hot corners with low resistors and capacitors. The"
 puts $channel "corners are defined in \`\`bench/crossing_corners.toml\`\`. What each run printed is kept below as it"
 puts $channel "was, misses and failed runs included."
 puts $channel ""
@@ -80,21 +91,16 @@ puts $channel "   :header-rows: 1"
 puts $channel ""
 puts $channel "   * - Corner"
 puts $channel "     - Process, supply, temperature, passives"
-foreach {corner words} {
-    ff_hot_low  "ff, 1.62 V and 2.97 V, 85 C, typical resistors and capacitors"
-    ss_cold_low "ss, 1.62 V and 2.97 V, -40 C, typical resistors and capacitors"
-    ss_rc_low   "ss, 1.8 V and 3.3 V, 27 C, low resistors and capacitors"
-    ff_rc_high  "ff, 1.8 V and 3.3 V, 27 C, high resistors and capacitors"
-} {
+foreach {corner words} $corners {
     puts $channel "   * - $corner"
     puts $channel "     - $words"
 }
 foreach run $runs {
-    set bench [lindex $run 1]
+    lassign $run configuration bench bench_corners
     puts $channel ""
     puts $channel $bench
     puts $channel [string repeat - [string length $bench]]
-    foreach corner $corners {
+    foreach corner $bench_corners {
         puts $channel ""
         if {![info exists result($bench,$corner,status)]} {
             puts $channel "$corner: the run printed no status, so it did not finish."

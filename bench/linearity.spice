@@ -3,19 +3,20 @@
 .include fixture.spice
 
 .param rf_amp=0.6325 t_en=20n t_rf=600n first=120n hold=100n
-.param t_stop={t_rf+first+5*hold}
+.param t_stop={t_rf+first+6*hold}
 .csparam t_rf={t_rf}
 .csparam t_stop={t_stop}
 .csparam first={first}
 .csparam hold={hold}
 
-* envelope steps 10, 16, 25, 40, 63 and 100% of 0.8 V, rising, so each level settles from below
+* envelope steps 10, 25, 40, 55, 70, 85 and 100% of 0.8 V, rising, so each level settles from below
+* The levels are evenly spaced, so the AM-AM line is fitted over the range with equal weight.
 * Each level is held for 100 ns, five time constants of an 8 MHz loop, and the first for 120 ns
 * after the carrier starts. Each is read in its last 8 ns.
-venv env_s 0 pwl(0 0.08 {t_rf+first} 0.08 {t_rf+first+2n} 0.128 {t_rf+first+hold} 0.128
-+ {t_rf+first+hold+2n} 0.2 {t_rf+first+2*hold} 0.2 {t_rf+first+2*hold+2n} 0.32
-+ {t_rf+first+3*hold} 0.32 {t_rf+first+3*hold+2n} 0.504 {t_rf+first+4*hold} 0.504
-+ {t_rf+first+4*hold+2n} 0.8)
+venv env_s 0 pwl(0 0.08 {t_rf+first} 0.08 {t_rf+first+2n} 0.2 {t_rf+first+hold} 0.2
++ {t_rf+first+hold+2n} 0.32 {t_rf+first+2*hold} 0.32 {t_rf+first+2*hold+2n} 0.44
++ {t_rf+first+3*hold} 0.44 {t_rf+first+3*hold+2n} 0.56 {t_rf+first+4*hold} 0.56
++ {t_rf+first+4*hold+2n} 0.68 {t_rf+first+5*hold} 0.68 {t_rf+first+5*hold+2n} 0.8)
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 vtest test_s 0 0
 vsel sel_s 0 0
@@ -23,8 +24,8 @@ vsel sel_s 0 0
 .control
 * window of 20 cycles that ends 1.8 ns before each step
 let step = 0
-let starts = vector(6)
-while step < 6
+let starts = vector(7)
+while step < 7
   let starts[step] = t_rf + first + step*hold - 10n
   let step = step + 1
 end
@@ -49,7 +50,7 @@ wrdata linearity.txt v(rfout) v(rfin) i_in p_vdde p_vpa33 p_vdd33 p_vdrv p_vdd18
 
 shell rm -f windows.txt
 let step = 0
-while step < 6
+while step < 7
   let start = starts[step]
   echo "$&step $&start" >> windows.txt
   let step = step + 1

@@ -5,12 +5,12 @@ set folder [run::folder $argv]
 puts "linearity: reading [file join $folder linearity.txt]"
 set table [measure::read_table [file join $folder linearity.txt]]
 set windows [run::windows [file join $folder windows.txt]]
-set envelopes {0.08 0.128 0.2 0.32 0.504 0.8}
+set envelopes {0.08 0.2 0.32 0.44 0.56 0.68 0.8}
 
 # Carrier at each level, output phase against the input's
 set amplitudes {}
 set phases {}
-foreach step {0 1 2 3 4 5} envelope $envelopes {
+foreach step {0 1 2 3 4 5 6} envelope $envelopes {
     set start [run::window $windows $step]
     lassign [run::carrier $table v(rfout) $start] amplitude output_phase
     lassign [run::carrier $table v(rfin) $start] input_amplitude input_phase
@@ -25,7 +25,7 @@ run::figure ampm_pp_deg [measure::peak_to_peak [measure::unwrap $phases]]
 run::figure amam_dev_db [measure::line_deviation_db $envelopes $amplitudes]
 
 # Power and efficiency at full envelope
-set start [run::window $windows 5]
+set start [run::window $windows 6]
 set pout [expr {[lindex $amplitudes end] ** 2 / 100.0}]
 set pin [run::port_power $table v(rfin) i_in $start]
 foreach name {p_vdde p_vpa33 p_vdd33 p_vdrv p_vdd18 p_mod_aux p_mod_loss} {

@@ -213,7 +213,7 @@ proc plots::linearity {run data doc} {
     foreach corner $corners {
         set folder [folder $run linearity $corner]
         puts "plots: reading linearity at $corner"
-        set levels [linearity_levels [file join $folder post.log] 6]
+        set levels [linearity_levels [file join $folder post.log] 7]
         set figures [figures [file join $folder post.log]]
         set table [measure::read_table [file join $folder linearity.txt]]
         set windows [run::windows [file join $folder windows.txt]]
@@ -231,7 +231,7 @@ proc plots::linearity {run data doc} {
 
         # Read power and PAE at each level, and check them against the printed figures
         set rows {}
-        foreach step {0 1 2 3 4 5} envelope $envelopes output $outputs {
+        foreach step {0 1 2 3 4 5 6} envelope $envelopes output $outputs {
             set start [run::window $windows $step]
             lassign [run::carrier $table v(rfout) $start] amplitude
             agree "output amplitude at $corner, level $step" $amplitude $output 1e-4
@@ -243,7 +243,7 @@ proc plots::linearity {run data doc} {
         write_rows [file join $data power_$corner.dat] $rows
 
         # Read the harmonics at full envelope
-        set levels_dbc [harmonics $table v(rfout) [run::window $windows 5] $orders]
+        set levels_dbc [harmonics $table v(rfout) [run::window $windows 6] $orders]
         agree "second harmonic at $corner" [lindex $levels_dbc 0] [figure $figures h2_dbc] 0.01
         agree "third harmonic at $corner" [lindex $levels_dbc 1] [figure $figures h3_dbc] 0.01
         lappend harmonic_rows [concat [list $corner] $levels_dbc]
