@@ -18,24 +18,29 @@ C {iopin.sym} 40 210 0 0 {name=p8 lab=VBG}
 C {iopin.sym} 40 240 0 0 {name=p9 lab=TMID}
 C {iopin.sym} 40 270 0 0 {name=p10 lab=DDRV}
 C {iopin.sym} 40 360 0 0 {name=p13 lab=VBSW}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=l1 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 300 130 0 1 {name=l2 sig_type=std_logic lab=GIN}
-T {series arm of the 50 ohm match} 240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 100 0 0 {name=C2 W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {series arm of the 50 ohm match to the damped gate node} 240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 100 0 0 {name=C2 W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 660 70 0 1 {name=l3 sig_type=std_logic lab=GIN}
 C {lab_pin.sym} 660 130 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {tunes the gate coil with the gate C a little above f0, so the gate swing rises at the high-MIM slow corner and falls at the low-MIM fast one} 600 150 0 0 0.2 0.2 {}
+T {tunes the gate coil with C1 and the gate C to f0} 600 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 660 -100 0 0 {name=R6 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 660 -130 0 1 {name=l305 sig_type=std_logic lab=GIN}
+C {lab_pin.sym} 660 -70 0 1 {name=l306 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 640 -100 0 0 {name=l307 sig_type=std_logic lab=VSS}
+T {about 790 ohm across the gate coil, which halves the gate tank Q, so the MIM corners detune the gate swing far less} 600 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 100 0 0 {name=C3 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l5 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1020 130 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {cold end of the gate coil, small enough for the bias to charge in 40 ns} 960 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=72 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 100 0 0 {name=M1 L=0.5 W=108 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 1 {name=l9 sig_type=std_logic lab=DDRV}
 C {lab_pin.sym} 1720 100 0 0 {name=l10 sig_type=std_logic lab=GIN}
 C {lab_pin.sym} 1760 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {driver, thick oxide for the 2 x VDRV drain swing, sized so the switch gate peaks under 1.85 V at ff_cold} 1680 150 0 0 0.2 0.2 {}
+T {driver, thick oxide for the 2 x VDRV drain swing, sized for the damped gate so the switch gate peaks under 1.85 V at ss_cold} 1680 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 100 0 0 {name=M2 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 1 {name=l13 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 2080 100 0 0 {name=l14 sig_type=std_logic lab=VBG}
