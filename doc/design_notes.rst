@@ -165,6 +165,23 @@ A larger f0 trap lifted the switch node through the envelope loop
    and a block testbench with VDDE forced does not show the rise. The trap is unchanged, and
    vdde_ripple stays open (see "Rows still missed").
 
+A gate tank tuned above f0 starved the switch at fast, hot corners with low MIMs
+   The gate coil was tuned with C1, C2 and the driver gate a little above f0, so the gate swing
+   rose with the high MIMs of the slow corners and fell with the low MIMs of the fast ones. The
+   MIM corner does not follow the transistors. At ff, 1.98 V, 85 C with low resistors and
+   capacitors, the RF block run of the model (``bench/model_rf.spice``, VDDE forced) showed the
+   driver gate swinging 0.71 V against 1.13 V at ss_cold and the switch gate staying between
+   0.57 V and 1.32 V, so the switch never turned off. On commit 3a8f436 linearity read 7.54
+   degrees of AM-PM and 24.07% PAE there, and at ff, 1.62 V, 85 C with low passives 5.60 degrees,
+   1.20 dB of AM-AM and 24.95% (``signoff sim`` on ``bench/crossings.toml``). In the block run at
+   the first corner, typical MIMs in the driver alone read 2.09 degrees against 7.25, C1 and C2
+   alone 2.51, CN alone 10.09 and the output network alone 6.58, and typical resistors alone
+   5.66. About 790 ohm of poly (R6) now stands
+   across the gate coil and halves the tank's Q, C1 is 15.5 um and C2 9 um so the tank sits at f0,
+   and the driver is 108 um in place of 72 um for the lower gate swing. In the block run the
+   driver gate then swings 0.64 V at the fast, hot corner and 0.76 V at ss_cold, and on commit
+   6a918f1 linearity reads 2.61 and 1.09 degrees at the two fast, hot corners.
+
 Carrier detector
 ----------------
 
@@ -453,6 +470,13 @@ The curve record used Tcl's environment array
    envelope into a variable named ``env`` at the top level, where Tcl keeps the environment
    array. The column is now read as ``envelope``.
 
+The AM-AM line leaned on the bottom of the range
+   linearity fitted its line to 10, 16, 25, 40, 63 and 100%, three levels in the bottom sixth of
+   the range, so the fit followed the bend at low envelope and read the deviation low. The
+   testbench now steps through seven levels spaced evenly from 10% to 100%, and on the circuit of
+   commit 3a8f436 it reads 1.20 dB at ff, 1.62 V, 85 C with low passives (``signoff sim`` of
+   linearity on ``bench/crossings.toml``).
+
 Layout of the core
 ------------------
 
@@ -644,6 +668,24 @@ am_pm at ss_hot (at most 5 degrees), now met
    5. About 130 ohm between the transformer's centre tap and its RF ground, with the gate tank
       tuned a little above f0 (the note "A grounded centre tap moved the gate drive with the
       envelope"): 1.56 degrees at ss_hot, 2.34 at ss_cold, 0.59 at ff_cold and 1.73 at tt.
+
+am_pm, am_am and pae at the fast, hot crossings with low passives, now met
+   Figures are AM-PM from the RF block run of the model (VDDE forced) at ff, 1.98 V, 85 C with low
+   resistors and capacitors, where it read 7.25 degrees, unless another corner is named.
+   1. C2 from 12.6 um to 13.6, 14.6 and 15.6 um, so the tank sits at or under f0: 4.21, 2.00 and
+      1.74 degrees, but 4.76 and 9.71 degrees at ss_hot with 14.6 and 15.6 um, and 3.07 at tt with
+      14.6 um, because the driver gate lost a fifth of its swing at the slow, high-MIM corners.
+   2. C2 at 14.0 and 14.3 um with the driver at 78 to 96 um: 1.3 to 1.9 degrees, but 4.0 to 4.9
+      at ss_cold and 3.0 to 3.3 at tt, and with 96 um the antiphase end reached 1.93 V at ff_cold.
+   3. C1 at 11, 13.5 and 15 um with C2 at 14.6 um: 7.20, 2.24 and 3.74 degrees, and 3.29, 6.72
+      and 8.90 at ss_hot, because C1 moves both the match and the tuning.
+   4. 1.2 kohm across the gate coil with C1 15.5 um, C2 9 um and the driver at 108 um: 1.54
+      degrees, but 4.15 at ss_cold with the antiphase end at 1.94 V.
+   5. 790 ohm across the gate coil with the same C1, C2 and driver (the note "A gate tank tuned
+      above f0 starved the switch at fast, hot corners with low MIMs"): 2.26 degrees, 3.52 at
+      ss_cold, 1.65 at ss_hot and 1.89 at tt. Kept. On commit 6a918f1 linearity reads 2.61
+      degrees, 0.33 dB and 25.84% there, and 1.09 degrees, 0.30 dB and 26.80% at ff, 1.62 V,
+      85 C with low passives.
 
 function_range (18 to 22 dB)
    1. Replica MR1 at 10 to 15 um, so the cascode gate at 10% sits 0.35 to 0.42 V above a threshold

@@ -414,3 +414,9 @@ The drawn core was read with the geometry's own resistance put into copies of it
      - The README and the datasheet take every figure from one clean-clone run of the commit they
        describe, named beside the figures.
      - README and datasheet
+   * - R39
+     - At ff, 85 C with low passives, the gate tank tuned above f0 left the switch always on: AM-PM
+       7.54 degrees, PAE 24.07%.
+     - serious
+     - Gate tank damped and tuned to f0, driver 108 um.
+     - linearity at both fast, hot crossings (``make crossings``)
