@@ -109,7 +109,12 @@ Pins
 Operating conditions
 --------------------
 
-The corners under "Electrical characteristics" combine the ends of these ranges. Every figure was
+The four corners under "Electrical characteristics" pair the ends of these ranges as the sign-off
+run does: slow transistors with high resistors and capacitors at the low supplies, hot and cold,
+and fast transistors with low resistors and capacitors at the high supplies, cold. The crossing
+runs ("Crossing runs") add other pairings, among them fast transistors at 85 C with low resistors
+and capacitors at both supply ends, where the linearity testbench runs too. The pairings that miss
+a row are listed under "What is not met", and no other pairing was simulated. Every figure was
 simulated at 2.44 GHz with 0 dBm available at RFIN, and the band edges (2.40 and 2.48 GHz) were not
 simulated.
 
@@ -619,7 +624,7 @@ power, PAE and harmonics, against the figures that the testbench printed.
 
 .. figure:: am_am.png
 
-   AM-AM. Output amplitude at the carrier against ENV at the six static levels of the linearity
+   AM-AM. Output amplitude at the carrier against ENV at the seven static levels of the linearity
    testbench, with the straight-line fit of each corner dashed. Run S, extracted core, four
    corners.
 
