@@ -22,7 +22,7 @@ Block diagram
     ENV ─[clamp]────────►[erramp]─►[passdev]─ VDDE ─┬─[feed coil]─┬─[ce_core, drawn: M1 nfet_01v8 switch,
                            ▲ VDD33     │ VPA33  │    │             │  CN to the switch node, 3.5 mm
                            └ RF low-pass, divider   f0 trap        │  g5v0d10v5 cascode in deep n-well,
-                                      dummy load (50 ns ramp)     │  replicas, 25 pF gate bypass]
+                                      dummy load (50 ns ramp)     │  replicas, 27 pF gate bypass]
                                   cascode gate VG = VDDE + Vth     DRAIN ─[outnet: series C]─ RFOUT 50 ohm
     IBIAS ─►[bias]─► erramp, control circuit, driver, cardet
     EN TEST SEL CLK RST_N ─►[lograil: receivers]─►[ctrl: pa_ctrl on VLOG]─► EN_DRV, DRIVE
@@ -48,7 +48,7 @@ Pins
    * - RFIN
      - input
      - 0 dBm from 50 ohm
-     - Phase-modulated carrier, 2.40 to 2.48 GHz
+     - Phase-modulated carrier, 2.44 GHz (band edges under "Operating conditions")
    * - RFOUT
      - output
      - 50 ohm
@@ -112,11 +112,15 @@ Operating conditions
 The four corners under "Electrical characteristics" pair the ends of these ranges as the sign-off
 run does: slow transistors with high resistors and capacitors at the low supplies, hot and cold,
 and fast transistors with low resistors and capacitors at the high supplies, cold. The crossing
-runs ("Crossing runs") add other pairings, among them fast transistors at 85 C with low resistors
-and capacitors at both supply ends, where the linearity testbench runs too. The pairings that miss
-a row are listed under "What is not met", and no other pairing was simulated. Every figure was
-simulated at 2.44 GHz with 0 dBm available at RFIN, and the band edges (2.40 and 2.48 GHz) were not
-simulated.
+runs ("Crossing runs") add other pairings. ``make crossings`` also runs fast transistors at 85 C
+with low resistors and capacitors at both supply ends, with the linearity testbench too, but its
+present record was made before those two corners were added. The pairings that miss a row are
+listed under "What is not met", and no other pairing was simulated.
+
+Every row of this datasheet is given at 2.44 GHz with 0 dBm available at RFIN. With the carrier at
+2.40 GHz the device-voltage row fails at ss_cold, because the driver's dummy gate on GSWB goes
+beyond its 1.95 V rating, and AM-PM sits at its 5 degree limit there. The carrier at 2.48 GHz was
+not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -181,10 +185,10 @@ carrier runs (see "Recovery from zero envelope").
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of arbrix that ``.ci/run`` makes on a clean clone of commit
-4ad8f21 with an empty HOME (its spec group, 42 min), and from core runs of the same extraction
-with ``signoff sim signoff/ce_core.toml core``. That run refused the envelope loop's runs at full
-envelope at ss_hot and ss_cold, so their loop figures are missing below.
+The figures come from the two sign-off runs that ``.ci/run`` made on a clean clone of commit
+f593342 with an empty HOME (35 min 10 s for both). At ss_hot and full envelope the envelope loop's
+gain reads -0.11 dB already at the lowest probe tone (15 MHz), so its crossing lies below the tones
+and the testbench refuses the run. That run's loop figures are missing below.
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +259,9 @@ Output and efficiency
      - Limit
      - Run
    * - Output power at full envelope, into 50 ohm
-     - 12.84 (ss_hot)
-     - 13.57
-     - 14.24 (ss_cold)
+     - 12.73 (ss_hot)
+     - 13.60
+     - 14.20 (ff_cold)
      - dBm
      - 12 min at ss_hot
      - S, linearity
@@ -269,79 +273,79 @@ Output and efficiency
      - 12 min at ss_hot
      - C, core
    * - RF power delivered into RFIN, 0 dBm available
-     - -3.23 (ff_cold)
-     - -0.93
-     - -0.05 (ss_hot)
+     - -0.86 (ff_cold)
+     - -0.19
+     - -0.02 (ss_hot)
      - dBm
      -
      - S, linearity
    * - PAE at full envelope
-     - 26.81 (ss_hot)
-     - 28.50
-     - 30.49 (ss_cold)
+     - 26.33 (ss_hot)
+     - 28.31
+     - 30.33 (ss_cold)
      - %
      - 25 min, and 35 min at tt as a stretch (not met)
      - S, linearity
    * - Overall efficiency, all four supplies, full envelope
-     - 12.81 (ff_cold)
-     - 14.47
-     - 17.24 (ss_cold)
+     - 13.39 (ff_cold)
+     - 14.49
+     - 17.16 (ss_cold)
      - %
      -
      - S, linearity
    * - Stage power from VDDE, full envelope
-     - 64.7 (ss_hot)
-     - 73.1
-     - 82.8 (ff_cold)
+     - 64.1 (ss_hot)
+     - 73.4
+     - 83.1 (ff_cold)
      - mW
      -
      - S, linearity
    * - Driver power from VDRV, full envelope
-     - 3.37 (ss_hot)
-     - 3.91
-     - 4.44 (ss_cold)
+     - 3.34 (ss_hot)
+     - 4.14
+     - 4.85 (ff_cold)
      - mW
      -
      - S, linearity
    * - Modulator loss, full envelope
-     - 55.6 (ss_hot)
-     - 77.7
-     - 104.9 (ff_cold)
+     - 55.0 (ss_hot)
+     - 77.9
+     - 105.4 (ff_cold)
      - mW
      -
      - S, linearity
    * - Driver, modulator quiescent, bias and control power
-     - 8.57 (ss_hot)
-     - 9.81
-     - 10.59 (ff_cold)
+     - 8.53 (ss_hot)
+     - 10.02
+     - 11.55 (ff_cold)
      - mW
      - 28 max at tt
      - S, linearity
    * - Output change from 100% to 10% envelope
-     - 23.49 (ss_cold)
-     - 24.48
-     - 25.29 (ss_hot)
+     - 23.35 (ff_cold)
+     - 24.40
+     - 25.30 (ss_hot)
      - dB
      - 18 to 22, not met
      - S, func
    * - Output at zero envelope, against full envelope
-     - -55.42 (ff_cold)
-     - -53.69
-     - -52.22 (ss_hot)
+     - -54.37 (ss_cold)
+     - -53.42
+     - -52.37 (ss_hot)
      - dB
      - -50 max
      - S, func
    * - Second harmonic at full envelope
-     - -14.96 (ss_hot)
-     - -13.03
-     - -11.30 (ff_cold)
+     - -15.05 (ss_hot)
+     - -12.93
+     - -11.09 (ff_cold)
      - dBc
      -
      - S, linearity
    * - Third harmonic at full envelope
-     - -27.02 (ss_hot)
-     - -24.93
-     - -22.39 (ss_cold)
+     - -27.51 (ss_hot)
+     - -24.62
+     - -22.62 (ss_cold)
      - dBc
      -
      - S, linearity
@@ -361,30 +365,31 @@ Linearity
      - Limit
      - Run
    * - AM-PM, 10% to 100% envelope, peak to peak
-     - 1.24 (tt)
-     - 1.24
-     - 3.13 (ss_cold)
+     - 1.32 (tt)
+     - 1.32
+     - 3.38 (ss_cold)
      - deg
      - 5 max, and 3 max as a stretch (not met at ss_cold)
      - S, linearity
-   * - AM-AM, deviation from a straight-line fit
-     - 0.26 (ss_cold)
-     - 0.34
-     - 0.67 (ss_hot)
+   * - AM-AM, worst deviation from a least-squares line of output amplitude against ENV, with free
+       slope and offset, at 10, 25, 40, 55, 70, 85 and 100% of full envelope
+     - 0.20 (tt)
+     - 0.20
+     - 0.53 (ss_cold)
      - dB
      - 1 max
      - S, linearity
    * - AM-PM under mismatch, 6 samples at tt
-     - 1.15
+     - 1.18
      -
-     - 1.44 (sample 4)
+     - 1.46 (sample 1)
      - deg
      - 5 max
      - S, linearity
    * - AM-AM under mismatch, 6 samples at tt
-     - 0.33
+     - 0.21
      -
-     - 0.35 (sample 2)
+     - 0.27 (sample 1)
      - dB
      - 1 max
      - S, linearity
@@ -404,46 +409,46 @@ Envelope path
      - Limit
      - Run
    * - Bandwidth from ENV to VDDE, 10% envelope
-     - 21.04 (ss_hot)
-     - 28.44
-     - 33.74 (ss_cold)
-     - MHz
-     - 20 min, not met at ss_hot
-     - S, envloop
-   * - Bandwidth from ENV to VDDE, full envelope
-     - no value (ss_hot, ss_cold)
-     - 85 or more
-     - 85 or more (ff_cold)
+     - 20.86 (ss_hot)
+     - 28.51
+     - 33.66 (ss_cold)
      - MHz
      - 20 min
      - S, envloop
+   * - Bandwidth from ENV to VDDE, full envelope
+     - no value (ss_hot)
+     - 85 or more
+     - 85 or more (ss_cold, ff_cold)
+     - MHz
+     - 20 min, not met at ss_hot (no value)
+     - S, envloop
    * - Loop crossing, 10% envelope
-     - 15.54 (ss_hot)
-     - 16.75
-     - 21.74 (ff_cold)
+     - 15.42 (ss_hot)
+     - 16.72
+     - 22.55 (ff_cold)
      - MHz
      -
      - S, envloop
    * - Loop crossing, full envelope
-     - 17.72 (ss_hot)
-     - 27.11
-     - 40.69 (ff_cold)
+     - 27.02 (tt), no value (ss_hot)
+     - 27.02
+     - 41.01 (ff_cold)
      - MHz
      -
      - S, envloop
    * - Loop phase margin, 10% envelope
-     - 72.54 (ff_cold)
-     - 87.24
-     - 92.23 (ss_hot)
+     - 69.94 (ff_cold)
+     - 87.42
+     - 92.32 (ss_hot)
      - deg
      - 50 min
      - S, envloop
    * - Loop phase margin, full envelope
-     - 51.16 (ff_cold)
-     - 62.48
-     - no value (ss_hot, ss_cold)
+     - 52.15 (ff_cold), no value (ss_hot)
+     - 62.56
+     - 65.24 (ss_cold)
      - deg
-     - 50 min
+     - 50 min, not met at ss_hot (no value)
      - S, envloop
    * - Loop phase margin in test mode, 10% envelope
      - 67.62 (ff_cold)
@@ -460,16 +465,16 @@ Envelope path
      - 50 min
      - S, envloop
    * - Carrier on VDDE at full envelope, fundamental, peak to peak
-     - 16.26 (ff_cold)
-     - 20.32
-     - 46.30 (ss_cold)
+     - 16.78 (ff_cold)
+     - 20.38
+     - 46.14 (ss_cold)
      - mV
-     - 20 max, not met at ss_hot and ss_cold
+     - 20 max, not met at tt, ss_hot and ss_cold
      - S, linearity
    * - Carrier on the feedback node at full envelope, peak to peak
-     - 1.73 (tt)
-     - 1.73
-     - 3.21 (ss_cold)
+     - 1.74 (tt)
+     - 1.74
+     - 3.20 (ss_cold)
      - mV
      -
      - S, linearity
@@ -482,8 +487,8 @@ Envelope path
      - S, modes
    * - VDDE away from twice the clamped ENV while the carrier runs
      - 0.342 (ss_cold)
-     - 0.368
-     - 0.405 (ff_cold)
+     - 0.369
+     - 0.407 (ff_cold)
      - V
      - 0.3 max, not met
      - S, modes
@@ -503,23 +508,23 @@ Device voltages, against the rating of each device
      - Limit
      - Run
    * - Worst device, carrier on, every level
-     - 88.8 (ss_hot)
-     - 92.9
-     - 98.6 (ss_cold)
+     - 89.3 (ss_hot)
+     - 92.6
+     - 97.1 (ss_cold)
      - %
      - 100 max
      - S, linearity
    * - Worst device, envelope steps, ENV over range, test mode and EN toggled
      - 105.5 (ss_hot)
-     - 110.5
-     - 115.9 (ss_cold)
+     - 110.6
+     - 115.8 (ss_cold)
      - %
      - 100 max, not met
      - S, modes
    * - Worst device, power-up in three supply orders
      - 83.4 (ss_hot, order 2)
-     - 89.3 (order 0)
-     - 95.5 (ff_cold, order 2)
+     - 89.5 (order 0)
+     - 95.4 (ff_cold, order 2)
      - %
      - 100 max
      - S, startup
@@ -539,7 +544,7 @@ Start-up and carrier detection
      - Limit
      - Run
    * - Settling of VDDE and VG after EN, within 1%
-     - 0.565 (ff_cold, order 2)
+     - 0.565 (ff_cold, order 1)
      - 0.610 (order 0)
      - 0.656 (ss_hot, order 0)
      - us
@@ -553,16 +558,16 @@ Start-up and carrier detection
      - 1.50 to 1.85
      - S, startup
    * - Dummy load back on VDDE after the carrier stops
-     - 4.61 (ff_cold)
-     - 5.87
-     - 8.90 (ss_cold)
+     - 4.26 (ff_cold)
+     - 5.52
+     - 8.78 (ss_cold)
      - ns
      - 10 max
      - S, modes
    * - Drive released after the carrier returns
-     - 4.76 (ff_cold)
-     - 5.77
-     - 7.02 (ss_cold)
+     - 4.83 (ff_cold)
+     - 5.91
+     - 7.06 (ss_hot)
      - ns
      - 20 max
      - S, modes
@@ -583,7 +588,7 @@ Test bus and gated drive
      - Run
    * - Test-bus reading error, forced 10%, 50% and 100%
      - 0.103 (ss_hot)
-     - 0.128
+     - 0.129
      - 0.347 (ss_cold)
      - %
      - 3 max
@@ -596,16 +601,16 @@ Test bus and gated drive
      - 3 max
      - S, testbus
    * - Switch-gate peak in test mode, 0 dBm at RFIN
-     - 0.008 (ff_cold)
-     - 0.012
-     - 0.021 (ss_hot)
+     - 0.009 (ff_cold)
+     - 0.016
+     - 0.027 (ss_hot)
      - V
      - 0.3 max
      - S, modes
    * - Output carrier in test mode, 0 dBm at RFIN
-     - -78.6 (ff_cold)
-     - -69.8
-     - -61.2 (ss_hot)
+     - -73.2 (ff_cold)
+     - -65.3
+     - -58.1 (ss_hot)
      - dBm
      - -45.5 max
      - S, modes
@@ -625,8 +630,8 @@ power, PAE and harmonics, against the figures that the testbench printed.
 .. figure:: am_am.png
 
    AM-AM. Output amplitude at the carrier against ENV at the seven static levels of the linearity
-   testbench, with the straight-line fit of each corner dashed. Run S, extracted core, four
-   corners.
+   testbench, with the straight-line fit of each corner dashed. The points of ss_cold lie under
+   those of ff_cold. Run S, extracted core, four corners.
 
 .. figure:: am_pm.png
 
@@ -647,15 +652,15 @@ power, PAE and harmonics, against the figures that the testbench printed.
 .. figure:: envloop.png
 
    Envelope loop gain and phase at the five probe tones with the carrier running, at 10% (solid)
-   and full envelope (dashed). The dashed line on the phase marks 50 degrees of margin. Run S,
-   extracted core, four corners.
+   and full envelope (dashed). The dashed line on the phase marks 50 degrees of margin. At ss_hot
+   and full envelope the gain is under unity at every tone, so the testbench gives no margin there. Run S, extracted core, four corners.
 
 .. figure:: startup.png
 
    Power-up at tt in supply order 0, with EN rising at 3.6 us. The enables are the sequencer's
    outputs on VLOG (EN_BIAS, EN_DRV) and the level shifters' outputs on VDD33 (EN_MOD, EN_CTRL,
    DUMMY). Before VLOG is up, EN_BIAS and EN_DRV float up to 0.45 V and EN_MOD and EN_CTRL up to
-   0.15 V, while VDDE stays under 31 mV. Run S, extracted core.
+   0.17 V, while VDDE stays under 32 mV. Run S, extracted core.
 
 Power-up
 --------
@@ -664,6 +669,9 @@ You can bring up the four supplies in any order. While VDD18 is missing, a detec
 domain holds the pass gate at VPA33, disables the control circuit and resets the level shifters, so
 VDDE stays at 0 V. The startup testbench ramps each supply over 1 us in three orders (VDD18 first,
 VDD33 and VPA33 first, and VPA33 before VDD33 before VDD18) and raises EN 3.6 us after the start.
+
+The sequencer runs from VDD18 and does not see the 3.3 V rails, so you must take EN low before
+VPA33 or VDD33 leaves its range and raise it again once both are back.
 
 Raise EN once the supplies are up and CLK is running. The sequencer pa_ctrl then brings the blocks
 up in the steps below, counted in clocks of CLK.
@@ -730,8 +738,10 @@ func testbench reads the feedthrough about 140 ns after that step.
 What is not met
 ---------------
 
-The rows below miss the specification's limit in run S. They stay open until they are met, and
-each has three or more recorded attempts in the design notes under "Rows still missed".
+The rows below miss the specification's limit in run S. They stay open until they are met. The
+design notes record three or more attempts at each under "Rows still missed", except the envelope
+loop at full envelope at ss_hot, which is not yet attempted ("The envelope loop at full envelope
+after the redraw").
 
 .. list-table::
    :header-rows: 1
@@ -744,53 +754,56 @@ each has three or more recorded attempts in the design notes under "Rows still m
      - Cause
    * - Output change from 100% to 10% envelope
      - 18 to 22 dB
-     - 25.19 dB (ss_hot)
-     - 23.31 dB (ss_cold)
+     - 25.30 dB (ss_hot)
+     - 23.35 dB (ff_cold)
      - The 10% output sits about 5 dB under the line through full envelope. A block testbench in
        the design notes reads 0.57 of output per volt of VDDE at 10% against 0.95 at full envelope
        (tt). More cascode overdrive at 10% raises AM-PM and the switch node.
-   * - Envelope bandwidth at 10%
-     - 20 MHz min
-     - 18.17 MHz (ss_hot)
-     - 34.90 MHz (ss_cold)
-     - The loop crosses at 15.5 MHz at ss_hot. In the attempts of the design notes, a smaller
-       Miller capacitor that meets the row leaves 48.5 degrees of margin at ff_cold and full
-       envelope.
+   * - Envelope bandwidth and loop phase margin at full envelope
+     - 20 MHz min, 50 deg min
+     - no value (ss_hot)
+     - 85 MHz or more and 65.24 deg (ss_cold)
+     - At ss_hot the loop gain reads -0.11 dB at 15 MHz, the lowest probe tone, so the loop crosses
+       below the tones and the testbench refuses the run. The other three corners meet both rows.
    * - Device voltage in mode changes
      - 100% max
-     - 118.2% (ss_cold)
-     - 107.5% (ss_hot)
+     - 115.8% (ss_cold)
+     - 105.5% (ss_hot)
      - After ENV steps above full scale, the ENV clamp acts late, so VDDE overshoots and the
        cascode gate follows.
    * - VDDE away from twice the clamped ENV
      - 0.3 V max
-     - 0.403 V (ff_cold)
-     - 0.341 V (ss_cold)
+     - 0.407 V (ff_cold)
+     - 0.342 V (ss_cold)
      - The ENV clamp acts late. The worst excursion comes 15 to 19 ns after ENV steps above full
-       scale to 1.0 V, or at ss_hot 11 ns after the step to 1.8 V.
+       scale.
    * - Carrier on VDDE at full envelope
      - 20 mV max
-     - 33.24 mV (ss_cold)
-     - 10.73 mV (ff_cold)
+     - 46.14 mV (ss_cold)
+     - 16.78 mV (ff_cold)
      - The f0 trap detunes at the high-capacitance corners, and a larger trap lifts the switch node
-       at ff_cold over its rating through the envelope loop.
+       at ff_cold over its rating through the envelope loop. The row is missed at tt (20.38 mV),
+       ss_hot and ss_cold.
    * - AM-PM, stretch
      - 3 deg max
-     - 3.02 deg (ss_cold)
-     - 1.31 deg (ff_cold)
+     - 3.38 deg (ss_cold)
+     - 1.32 deg (tt)
      - Met at every corner but ss_cold. A stretch row gates nothing.
    * - PAE at tt, stretch
      - 35% min
-     - 29.89% (tt)
+     - 28.31% (tt)
      -
      - A stretch row gates nothing.
 
 The mode-change stress and the VDDE excursion are worst when ENV steps above full scale, which lies
-outside the operating range. You should keep ENV within 0.8 V.
+outside the operating range. You should keep ENV within 0.8 V. With the carrier at 2.40 GHz the
+device-voltage row with the carrier on also fails at ss_cold, as "Operating conditions" describes.
 
 The crossing runs of commit 399203d (``make crossings``, the same view as run S) add the following
 misses at corners between those of run S. Their record is "Crossing runs". They ran before the
-low-envelope boost of the control circuit, which run S includes.
+low-envelope boost of the control circuit and before the driver's gate tank was damped and tuned
+to f0, both of which run S includes, and the record holds no run at the two fast, hot corners with
+low resistors and capacitors that ``bench/crossing_corners.toml`` now lists.
 
 .. list-table::
    :header-rows: 1
@@ -849,10 +862,13 @@ notes ("Strap table").
      - 1.76
      -
 
-With these resistances inserted in a copy of the extraction (``make strap_run`` on commit 4ad8f21,
-record "Strap resistances in the extracted core"), linearity at ss_hot reads 12.68 dBm, 25.90% PAE,
-1.57 degrees of AM-PM and 88.7% stress, and at ff_cold 13.83 dBm, 27.51% PAE, 1.17 degrees and
-97.2%. The core alone reads 12.12 dBm at ss_hot and 14.08 dBm at ff_cold.
+These resistances were inserted in a copy of the extraction by ``make strap_run`` on commit
+4ad8f21 (record "Strap resistances in the extracted core"), before the driver's gate tank was
+damped and tuned to f0. The run has not been repeated with the present driver. On that circuit,
+linearity at ss_hot read 12.68 dBm, 25.90% PAE, 1.57 degrees of AM-PM and 88.7% stress, and at
+ff_cold 13.83 dBm, 27.51% PAE, 1.17 degrees and 97.2%. The core testbench, which drives the
+transformer from a square-wave source in place of the driver, read 12.12 dBm at ss_hot and
+14.08 dBm at ff_cold.
 
 .. figure:: ce_core_layout.png
 
@@ -890,38 +906,40 @@ full envelope.
      - Limit
      - Run
    * - Model AM-PM, 1% steps from 10% to 100%, peak to peak
-     - 1.20 (ff_cold)
-     - 1.50
-     - 3.28 (ss_cold)
+     - 1.64 (ss_hot)
+     - 1.88
+     - 3.52 (ss_cold)
      - deg
      - 5 max
      - S, model
-   * - Model AM-AM, deviation from a straight-line fit
-     - 0.41 (ff_cold)
-     - 0.55
-     - 0.97 (ss_cold)
+   * - Model AM-AM, 1% steps, deviation from the same fit
+     - 0.40 (tt)
+     - 0.40
+     - 0.52 (ss_cold)
      - dB
      - 1 max
      - S, model
    * - Model AM-PM against the transistors, 10, 25, 63 and 100%
-     - 0.18 (ss_hot)
-     - 0.21
-     - 0.23 (ss_cold)
+     - 0.15 (ss_cold)
+     - 0.20
+     - 0.21 (ff_cold)
      - deg
      - 1 max
      - S, model_check
 
-The AM-AM of the model lies 0.03 dB inside its limit at ss_hot and ss_cold. At the six levels of
-the linearity testbench the transistors read 0.65 dB at worst.
+The model's AM-AM reads 0.52 dB at worst (ss_cold), and the transistors read 0.53 dB at the seven
+levels of the linearity testbench at the same corner.
 
 Two longer records use the model outside the sign-off run. ``make model_curves`` writes the
-model's AM-AM and AM-PM at every 1% step and corner to ``doc/model_curves.txt`` (commit 3b83c50,
-the same figures as run S). ``make evm`` plays five symbols of a 20 MHz OFDM-like signal (52 QPSK
-carriers) through the model with the tt parameters and writes ``doc/model_evm.txt``. The error
-vector is 4.6% rms (-26.7 dB) with the phase delayed by the loop's 3.1 ns, and 8.1% (-21.9 dB)
-with the phase on time. The model's loop at 40% of full scale has a closed-loop bandwidth of
-66 MHz at tt, while the transistors' loop reaches 28 MHz at 10% (envloop), so the record leaves
-out the loop's slowing at low envelope.
+model's AM-AM and AM-PM at every 1% step and corner to ``doc/model_curves.txt``. ``make evm`` plays
+five symbols of a 20 MHz OFDM-like signal (52 QPSK carriers) through the model with the tt
+parameters and writes ``doc/model_evm.txt``. Both records were made on commit 3b83c50, before the
+driver's gate tank was damped and tuned to f0, and have not been repeated with the present driver,
+so their figures are not those of run S. On that commit the error vector was 4.6% rms (-26.7 dB)
+with the phase delayed by the loop's 3.1 ns, and 8.1% (-21.9 dB) with the phase on time. The
+model's loop at 40% of full scale has a closed-loop bandwidth of 66 MHz at tt (model, run S), while
+the transistors' loop reaches 28.5 MHz at 10% (envloop), so the error vector leaves out the loop's
+slowing at low envelope.
 
 The model leaves out the load exchange on VDDE, the ENV clamp and the feedthrough in test mode.
 Take those from the whole-circuit figures above.

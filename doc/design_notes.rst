@@ -646,7 +646,10 @@ The envelope loop at full envelope after the redraw
    closed-loop gain read 2.43 at 5 MHz against its DC value of 2, which the testbench refuses.
    The cause is not yet found. The same run reads 21.0 MHz of bandwidth at 10% at ss_hot, now met.
    Both loop rows stand in ``signoff/pending``, and the loop's revision, with the damped f0 trap
-   of the same network, is the next step.
+   of the same network, is the next step. With the driver's gate tank damped and tuned to f0, the
+   clean-clone run of f593342 gives the figures at ss_cold again (65.2 degrees at a 27.2 MHz
+   crossing), while at ss_hot the loop gain reads -0.11 dB at 15 MHz, the lowest probe tone, so
+   the crossing lies below the tones and the run is still refused.
 
 Rows still missed
 -----------------

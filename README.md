@@ -8,8 +8,8 @@ output amplitude follows the envelope. A self-biased control circuit holds the c
 threshold above VDDE, which keeps the switch node near VDDE at every envelope level, and a
 neutralising capacitor fed from the transformer's antiphase end cancels the drive that leaks through
 the switch's gate-drain capacitance. With the drawn core, AM-PM from 10% to 100% envelope reads
-3.1 degrees at worst (ss_cold) and 1.2 at best in the clean-clone run of the results below,
-within the 5 degree row at every corner. The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
+3.38 degrees at worst (ss_cold) and 1.32 at best (tt) in the clean-clone run of the results below,
+within the 5 degree row at the four corners of that run, with the carrier at 2.44 GHz. The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
 Stage" (Tsou, Wuen and Wen), sections 2 to 4.
 
 ```
@@ -45,79 +45,76 @@ thick-oxide receivers.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4ad8f21 with an empty
-HOME, which called `signoff run` on each configuration in `signoff/`. Its spec group took 42 min on
-a machine shared with other simulations, and it ended in error for arbrix, because the envelope
-loop testbench refused its runs at full envelope at ss_hot and ss_cold (envelope_phase_margin had
-no value there and was not yet on the pending list). The run was stopped after the spec group, so
-its faults and its ce_core sign-off are not part of these results. Every whole-circuit testbench
-simulates the drawn core as extracted (with its wiring capacitance) and every other block as a
-transistor-level schematic with junction areas and estimated wire loads. The worst corner is given,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f593342 with an empty
+HOME, which called `signoff run` on each configuration in `signoff/`. It took 35 min 10 s in all,
+29 min of it the spec group of arbrix. It ended SIGNOFF OPEN for arbrix, with every failed row on
+the pending list, and SIGNOFF PASS for ce_core (DRC, LVS, extraction and the core testbench). It
+caught all four planted faults: the replica's source on VSS by function_tt, a replica drawn with 4
+of its 38 fingers by model_am_pm, TEST_EXIT without the drive by logic_bench, and the deep n-well
+left out under the cascode by LVS. Every whole-circuit testbench simulates the drawn core as
+extracted (with its wiring capacitance) and every other block as a transistor-level schematic with
+junction areas and estimated wire loads, with the carrier at 2.44 GHz. The worst corner is given,
 and the testbench is named in the last column.
 
 | Row | Limit | Result | Status | Testbench |
 |---|---|---|---|---|
-| Output at full envelope | at least 12 dBm | 13.58 dBm (tt) | met | func |
-| Output change, 100% to 10% envelope | 18 to 22 dB | 25.29 dB (ss_hot), 23.49 at best | missed | func |
-| Feedthrough at zero envelope, against full | at most -50 dB | -52.22 dB (ss_hot) | met | func |
-| AM-PM, 10% to 100% | at most 5 deg | 3.13 deg (ss_cold), 1.24 at best | met | linearity |
-| AM-PM, stretch | at most 3 deg | 3.13 deg (ss_cold), met at the other corners | missed | linearity |
-| AM-AM, deviation from a line | at most 1 dB | 0.67 dB (ss_hot) | met | linearity |
-| AM-PM under mismatch | at most 5 deg | 1.44 deg (tt, 6 samples) | met | linearity |
-| AM-AM under mismatch | at most 1 dB | 0.35 dB (tt, 6 samples) | met | linearity |
-| Output power, full envelope, extracted core | at least 12 dBm | 12.84 dBm (ss_hot) | met | linearity |
-| PAE, full envelope | at least 25% | 26.81% (ss_hot) | met | linearity |
-| PAE, stretch | at least 35% | 28.50% (tt) | missed | linearity |
-| Driver, modulator quiescent, bias and control power | at most 28 mW | 9.81 mW (tt) | met | linearity |
-| Carrier on VDDE, full envelope | at most 20 mV | 46.30 mV (ss_cold), 16.26 at best | missed | linearity |
-| Envelope path bandwidth | at least 20 MHz | 21.04 MHz (ss_hot, 10%); no value at full envelope at ss_hot and ss_cold | missed | envloop |
-| Envelope loop phase margin | at least 50 deg | 51.16 deg (ff_cold, full envelope); no value at full envelope at ss_hot and ss_cold | missed | envloop |
+| Output at full envelope | at least 12 dBm | 13.61 dBm (tt) | met | func |
+| Output change, 100% to 10% envelope | 18 to 22 dB | 25.30 dB (ss_hot), 23.35 at best | missed | func |
+| Feedthrough at zero envelope, against full | at most -50 dB | -52.37 dB (ss_hot) | met | func |
+| AM-PM, 10% to 100% | at most 5 deg | 3.38 deg (ss_cold), 1.32 at best | met | linearity |
+| AM-PM, stretch | at most 3 deg | 3.38 deg (ss_cold), met at the other corners | missed | linearity |
+| AM-AM, worst deviation from a least-squares line of output amplitude against ENV (free slope and offset), at 10, 25, 40, 55, 70, 85 and 100% of full envelope | at most 1 dB | 0.53 dB (ss_cold) | met | linearity |
+| AM-PM under mismatch | at most 5 deg | 1.46 deg (tt, 6 samples) | met | linearity |
+| AM-AM under mismatch | at most 1 dB | 0.27 dB (tt, 6 samples) | met | linearity |
+| Output power, full envelope, extracted core | at least 12 dBm | 12.73 dBm (ss_hot) | met | linearity |
+| PAE, full envelope | at least 25% | 26.33% (ss_hot) | met | linearity |
+| PAE, stretch | at least 35% | 28.31% (tt) | missed | linearity |
+| Driver, modulator quiescent, bias and control power | at most 28 mW | 10.02 mW (tt) | met | linearity |
+| Carrier on VDDE, full envelope | at most 20 mV | 46.14 mV (ss_cold), 16.78 at best | missed | linearity |
+| Envelope path bandwidth | at least 20 MHz | 20.86 MHz (ss_hot, 10%); no value at full envelope at ss_hot | missed | envloop |
+| Envelope loop phase margin | at least 50 deg | 52.15 deg (ff_cold, full envelope); no value at full envelope at ss_hot | missed | envloop |
 | Test-mode phase margin | at least 50 deg | 61.73 deg (ff_cold, full envelope) | met | envloop |
-| Device stress, RF on | at most 100% | 98.59% (ss_cold) | met | linearity |
-| Device stress, mode changes | at most 100% | 115.86% (ss_cold), 105.54 at best | missed | modes |
-| Device stress, power-up in three orders | at most 100% | 95.46% (ff_cold, order 2) | met | startup |
+| Device stress, RF on | at most 100% | 97.10% (ss_cold) | met | linearity |
+| Device stress, mode changes | at most 100% | 115.79% (ss_cold), 105.47 at best | missed | modes |
+| Device stress, power-up in three orders | at most 100% | 95.43% (ff_cold, order 2) | met | startup |
 | Settling after enable, against 2 x ENV | at most 2 us | 0.656 us (ss_hot) | met | startup |
 | Logic rail VLOG, idle and clocked | 1.50 to 1.85 V | 1.529 to 1.811 V (ss_hot, ff_cold) | met | startup |
 | Test-bus reading error | at most 3% | 0.347% (ss_cold) | met | testbus |
 | Test-bus error under mismatch | at most 3% | 2.15% (tt, 20 samples) | met | testbus |
-| Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.021 V (ss_hot) | met | modes |
-| Output carrier in test mode | at most -45.5 dBm | -61.22 dBm (ss_hot) | met | modes |
-| Dummy load back after the carrier stops | at most 10 ns | 8.90 ns (ss_cold) | met | modes |
-| Drive released after the carrier returns | at most 20 ns | 7.02 ns (ss_cold) | met | modes |
-| VDDE against 2 x ENV while the carrier runs | within 0.3 V | 0.405 V (ff_cold), 0.342 at best | missed | modes |
-| Model AM-PM, 1% steps from 10% to 100% | at most 5 deg | 3.36 deg (ss_cold) | met | model |
-| Model AM-AM, 1% steps | at most 1 dB | 0.64 dB (ss_hot) | met | model |
-| Model AM-PM against the transistors | within 1 deg | 0.22 deg (tt) | met | model_check |
+| Switch-gate peak in test mode, 0 dBm carrier | at most 0.3 V | 0.027 V (ss_hot) | met | modes |
+| Output carrier in test mode | at most -45.5 dBm | -58.09 dBm (ss_hot) | met | modes |
+| Dummy load back after the carrier stops | at most 10 ns | 8.78 ns (ss_cold) | met | modes |
+| Drive released after the carrier returns | at most 20 ns | 7.06 ns (ss_hot) | met | modes |
+| VDDE against 2 x ENV while the carrier runs | within 0.3 V | 0.407 V (ff_cold), 0.342 at best | missed | modes |
+| Model AM-PM, 1% steps from 10% to 100% | at most 5 deg | 3.52 deg (ss_cold) | met | model |
+| Model AM-AM, 1% steps | at most 1 dB | 0.52 dB (ss_cold) | met | model |
+| Model AM-PM against the transistors | within 1 deg | 0.21 deg (ff_cold) | met | model_check |
 | Logic testbench failures | 0 | 0 | met | ctrl_bench |
 | Unknown outputs after reset, RTL and sky130_fd_sc_hd netlist | 0 | 0 | met | ctrl_reset |
 | Worst slack, ss_n40C_1v40, 5% derate | at least 0 ns | 0.665 ns | met | ctrl_flow |
 | Worst slack, ff_n40C_1v95, 5% derate | at least 0 ns | 0.178 ns | met | ctrl_flow |
 | Routing violations | 0 | 0 | met | ctrl_flow |
 
-The harmonics at full envelope read H2 -11.3 to -15.0 dBc and H3 -22.4 to -27.0 dBc (linearity,
+The harmonics at full envelope read H2 -11.1 to -15.1 dBc and H3 -22.6 to -27.5 dBc (linearity,
 the same run). The second-harmonic trap is not built yet, so you should filter the second harmonic
 outside the IP.
 
-With the strap table's resistances inserted (`make strap_run`, commit 4ad8f21, `doc/strap_run.txt`),
-linearity at ss_hot reads 12.68 dBm, 25.90% PAE, 1.57 degrees of AM-PM and 88.7% stress, at ff_cold
-13.83 dBm, 27.51% PAE, 1.17 degrees and 97.2%, and the core alone 12.12 dBm at ss_hot and 14.08 dBm
-at ff_cold.
-
-A second clean-clone run of f7d9520, whose pending list names those two runs, gave the same spec
-figures and ended SIGNOFF OPEN for arbrix, with every failed row on the pending list, and SIGNOFF
-PASS for ce_core (DRC, LVS and the core testbench), in 44 min 02 s. It caught all four planted
-faults: the replica's source on VSS by function_tt, a replica drawn with 4 of its 38 fingers by
-model_am_pm, TEST_EXIT without the drive by logic_bench, and the deep n-well left out under the
-cascode by LVS.
+The strap run (`make strap_run`, `doc/strap_run.txt`) was last made on commit 4ad8f21, before the
+driver's gate tank was damped and tuned to f0, and has not been repeated with the present driver.
+On that circuit, with the strap table's resistances inserted, linearity at ss_hot read 12.68 dBm,
+25.90% PAE, 1.57 degrees of AM-PM and 88.7% stress, at ff_cold 13.83 dBm, 27.51% PAE, 1.17 degrees
+and 97.2%, and the core alone 12.12 dBm at ss_hot and 14.08 dBm at ff_cold.
 
 The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
 attempts behind them are in `doc/design_notes.rst`. The shortest bench of each block was also run
 once at the crossings of the specification's ranges (`make crossings`). Its record,
-`doc/crossings.rst`, keeps what each run printed, and its misses (VLOG at ff, 85 C and low supplies,
-the envelope bandwidth at 10% with slow devices and low passives, and function_range everywhere)
-are listed in `signoff/pending`. The runs of func, envloop, linearity and modes take longer than the
-architecture's time for a run, which `signoff/pending` lists as `bench_time`. The spec group of the run above
-took 42 min on its own, against 34 min for the whole of an earlier run on a quiet machine.
+`doc/crossings.rst`, was made on commit 399203d, before the low-envelope boost of the control
+circuit and before the driver's gate tank was damped and tuned to f0, and holds no run at the two
+fast, hot corners with low passives that `bench/crossing_corners.toml` now adds. Its misses (VLOG at ff, 85 C and low supplies, the envelope
+bandwidth at 10% with slow devices and low passives, and function_range everywhere) are listed in
+`signoff/pending`. The runs of func, envloop, linearity and modes take longer than the
+architecture's time for a run, which `signoff/pending` lists as `bench_time`. In the run above they
+took up to 3.5, 3.5, 9.1 and 6.6 minutes, read from the times of the files in each run folder.
 
 ## The drawn core
 
@@ -221,7 +218,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| RFIN | input | 0 dBm from 50 ohm | Phase-modulated carrier, 2.40 to 2.48 GHz |
+| RFIN | input | 0 dBm from 50 ohm | Phase-modulated carrier, 2.44 GHz (band edges in the datasheet's operating conditions) |
 | RFOUT | output | 50 ohm | Output |
 | ENV | input | 0.08 to 0.8 V | Envelope, VDDE = 2 x ENV, clamped between 0.866 and 0.896 V (modes, the run of the results) |
 | IBIAS | input | 10 uA into the pin | Reference current |
