@@ -653,7 +653,8 @@ power, PAE and harmonics, against the figures that the testbench printed.
 
    Envelope loop gain and phase at the five probe tones with the carrier running, at 10% (solid)
    and full envelope (dashed). The dashed line on the phase marks 50 degrees of margin. At ss_hot
-   and full envelope the gain is under unity at every tone, so the testbench gives no margin there. Run S, extracted core, four corners.
+   and full envelope the gain is under unity at every tone, so the testbench gives no margin
+   there. Run S, extracted core, four corners.
 
 .. figure:: startup.png
 
