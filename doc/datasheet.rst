@@ -863,13 +863,13 @@ notes ("Strap table").
      - 1.76
      -
 
-These resistances were inserted in a copy of the extraction by ``make strap_run`` on commit
-4ad8f21 (record "Strap resistances in the extracted core"), before the driver's gate tank was
-damped and tuned to f0. The run has not been repeated with the present driver. On that circuit,
-linearity at ss_hot read 12.68 dBm, 25.90% PAE, 1.57 degrees of AM-PM and 88.7% stress, and at
-ff_cold 13.83 dBm, 27.51% PAE, 1.17 degrees and 97.2%. The core testbench, which drives the
-transformer from a square-wave source in place of the driver, read 12.12 dBm at ss_hot and
-14.08 dBm at ff_cold.
+These resistances were inserted in a copy of the extraction by ``make strap_run`` on commit 4ad8f21
+with uncommitted changes to tracked files (record "Strap resistances in the extracted core"), before
+the driver's gate tank was damped and tuned to f0. The run has not been repeated with the present
+driver. On that circuit, linearity at ss_hot read 12.68 dBm, 25.90% PAE, 1.57 degrees of AM-PM and
+88.7% stress, and at ff_cold 13.83 dBm, 27.51% PAE, 1.17 degrees and 97.2%. The core testbench,
+which drives the transformer from a square-wave source in place of the driver, read 12.12 dBm at
+ss_hot and 14.08 dBm at ff_cold.
 
 .. figure:: ce_core_layout.png
 

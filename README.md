@@ -7,10 +7,11 @@ interstage transformer. An amplitude modulator sets the stage supply VDDE to twi
 output amplitude follows the envelope. A self-biased control circuit holds the cascode gate one
 threshold above VDDE, which keeps the switch node near VDDE at every envelope level, and a
 neutralising capacitor fed from the transformer's antiphase end cancels the drive that leaks through
-the switch's gate-drain capacitance. With the drawn core, AM-PM from 10% to 100% envelope reads
-3.38 degrees at worst (ss_cold) and 1.32 at best (tt) in the clean-clone run of the results below,
-within the 5 degree row at the four corners of that run, with the carrier at 2.44 GHz. The technique follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver
-Stage" (Tsou, Wuen and Wen), sections 2 to 4.
+the switch's gate-drain capacitance. With the drawn core, AM-PM from 10% to 100% envelope reads 3.38
+degrees at worst (ss_cold) and 1.32 at best (tt) in the clean-clone run of the results below, within
+the 5 degree row at the four corners of that run, with the carrier at 2.44 GHz. The technique
+follows "A Polar Modulated CMOS Class-E Amplifier with a Class-F Driver Stage" (Tsou, Wuen and Wen),
+sections 2 to 4.
 
 ```
  RFIN ─┬─[cf_driver]─[interstage transformer]─┬─ GSW ── switch gate
@@ -99,22 +100,24 @@ The harmonics at full envelope read H2 -11.1 to -15.1 dBc and H3 -22.6 to -27.5 
 the same run). The second-harmonic trap is not built yet, so you should filter the second harmonic
 outside the IP.
 
-The strap run (`make strap_run`, `doc/strap_run.txt`) was last made on commit 4ad8f21, before the
-driver's gate tank was damped and tuned to f0, and has not been repeated with the present driver.
-On that circuit, with the strap table's resistances inserted, linearity at ss_hot read 12.68 dBm,
-25.90% PAE, 1.57 degrees of AM-PM and 88.7% stress, at ff_cold 13.83 dBm, 27.51% PAE, 1.17 degrees
-and 97.2%, and the core alone 12.12 dBm at ss_hot and 14.08 dBm at ff_cold.
+The strap run (`make strap_run`, `doc/strap_run.txt`) was last made on commit 4ad8f21, with
+uncommitted changes to tracked files as its record says, before the driver's gate tank was damped
+and tuned to f0, and has not been repeated with the present driver. On that circuit, with the strap
+table's resistances inserted, linearity at ss_hot read 12.68 dBm, 25.90% PAE, 1.57 degrees of AM-PM
+and 88.7% stress, at ff_cold 13.83 dBm, 27.51% PAE, 1.17 degrees and 97.2%, and the core alone 12.12
+dBm at ss_hot and 14.08 dBm at ff_cold.
 
 The rows that are missed stand in `signoff/pending` with their causes and best figures, and the
 attempts behind them are in `doc/design_notes.rst`. The shortest bench of each block was also run
 once at the crossings of the specification's ranges (`make crossings`). Its record,
 `doc/crossings.rst`, was made on commit 399203d, before the low-envelope boost of the control
 circuit and before the driver's gate tank was damped and tuned to f0, and holds no run at the two
-fast, hot corners with low passives that `bench/crossing_corners.toml` now adds. Its misses (VLOG at ff, 85 C and low supplies, the envelope
-bandwidth at 10% with slow devices and low passives, and function_range everywhere) are listed in
-`signoff/pending`. The runs of func, envloop, linearity and modes take longer than the
-architecture's time for a run, which `signoff/pending` lists as `bench_time`. In the run above they
-took up to 3.5, 3.5, 9.1 and 6.6 minutes, read from the times of the files in each run folder.
+fast, hot corners with low passives that `bench/crossing_corners.toml` now adds. Its misses (VLOG at
+ff, 85 C and low supplies, the envelope bandwidth at 10% with slow devices and low passives, and
+function_range everywhere) are listed in `signoff/pending`. The runs of func, envloop, linearity and
+modes take longer than the architecture's time for a run, which `signoff/pending` lists as
+`bench_time`. In the run above they took up to 3.5, 3.5, 9.1 and 6.6 minutes, read from the times of
+the files in each run folder.
 
 ## The drawn core
 
